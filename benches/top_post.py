@@ -1,0 +1,40 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from hunter_quad import measure
+
+EN_EDGE_S = 1.05e-9
+WINDOW_S = 20e-9
+RATIO = 2.0
+
+time, (tank, out0, out90, out180, out270, tank_p, tank_n) = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "top.txt")
+outputs = [out0, out90, out180, out270]
+
+try:
+    start = measure.settle_time(time, tank, outputs, RATIO, 0.01, 0.4)
+    settled = True
+except ValueError as error:
+    print(f"outputs never settle to half the tank frequency: {error}")
+    start, settled = time[-1] - WINDOW_S, False
+
+window = time >= max(start, time[-1] - WINDOW_S)
+t = time[window]
+
+# PERIOD RATIO
+tank_hz = measure.frequency(t, tank[window])
+ratios = [tank_hz / measure.frequency(t, out[window]) for out in outputs]
+print(f"ratio = {max(ratios, key=lambda ratio: abs(ratio - RATIO)):.5f}")
+
+# AMPLITUDES
+print(f"tank_mv = {1000 * min(measure.swing(t, side[window]) for side in (tank_p, tank_n)) / 2:.1f}")
+print(f"swing_mvpp = {1000 * min(measure.swing(t, out[window]) for out in outputs):.1f}")
+
+# PHASES
+if settled:
+    steps = [measure.phase_lag(t, first[window], second[window]) for first, second in zip(outputs, outputs[1:] + outputs[:1])]
+    print(f"iq_deg = {steps[0]:.3f}")
+    print(f"step_lo_deg = {min(steps):.3f}")
+    print(f"step_hi_deg = {max(steps):.3f}")
+    print(f"startup_ns = {1e9 * (start - EN_EDGE_S):.2f}")
