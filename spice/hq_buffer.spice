@@ -6,13 +6,14 @@ xrlp vdd out_p vss sky130_fd_pr__res_high_po w=3 l=1.6
 xrln vdd out_n vss sky130_fd_pr__res_high_po w=3 l=1.6
 
 * INPUT PAIR
-* 24 um by 0.3 um for about 3 mV input offset sigma
+* 0.3 um long for input offset, 24 um wide to switch fully on the latch swing
 xmip out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 xmin out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
 
 * TAIL
-* 125 um at 1 um copies 1.25 mA from nbias
-xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=125 l=1 nf=8 ad=18.12 as=22.66 pd=2.32 ps=34.15
+* 80 um at 0.5 um gives 1.25 mA from nbias with a third of the gate area of 125 um at 1 um.
+* Four tails at 1 um would put 4 pF on nbias and slow the whole bias start-up to 35 ns.
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.60 as=14.50 pd=2.32 ps=22.90
 
 * WIRE LOADS
 cw_out_p out_p vss 5f

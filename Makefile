@@ -1,0 +1,31 @@
+# Hunter-Quad: simulation and sign-off entry points
+
+PYTHON ?= python3
+VENV := build/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: sim check venv test signoff clean
+
+sim: venv
+	signoff sim signoff/hunter_quad.toml top --corner tt --at range=0
+	signoff sim signoff/hunter_quad.toml top --corner tt --at range=1
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+# every configuration, whole; the last line of each run is its verdict
+signoff: venv
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

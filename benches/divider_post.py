@@ -1,0 +1,20 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from hunter_quad import measure
+
+RATIO = 2.0
+
+time, (tank, out0, out90, out180, out270, clk_p, clk_n) = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "divider.txt")
+outputs = [out0, out90, out180, out270]
+
+# DIVISION RATIO
+input_hz = measure.frequency(time, tank)
+ratios = [input_hz / measure.frequency(time, output) for output in outputs]
+print(f"ratio = {max(ratios, key=lambda ratio: abs(ratio - RATIO)):.5f}")
+
+# AMPLITUDES
+print(f"clk_mv = {1000 * min(measure.swing(time, side) for side in (clk_p, clk_n)) / 2:.1f}")
+print(f"swing_mvpp = {1000 * min(measure.swing(time, output) for output in outputs):.1f}")
