@@ -12,4 +12,9 @@ xb vdd 0 en range ibias pbias nbias vclk hq_bias
 .meas tran vnbias find v(nbias) at=19n
 .meas tran vvclk find v(vclk) at=19n
 .meas tran isup avg i(vsup) from=15n to=19n
+
+.meas tran vpref find v(xb.pref) at=19n
+.meas tran vpr find v(xb.pr) at=19n
+.meas tran vsdio find v(xb.sdio) at=19n
+.meas tran vibias find v(ibias) at=19n
 .end

@@ -5,7 +5,7 @@ xmenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 
 xmenn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmrgp rngb range vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
 xmrgn rngb range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-* range 0 adds the third reference unit, so its gate also needs en
+* range 0 adds a reference leg, enabled by en too
 xmr0n1 r0on rngb x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmr0n2 x1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmr0p1 r0on rngb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
@@ -14,33 +14,38 @@ xmr0ip r0en r0on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2
 xmr0in r0en r0on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * REFERENCE DIODE
-* wide series switch, so ibias loses under 20 mV at ss_cold
-xmsw ibias en nbias vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=1.45 as=2.18 pd=1.16 ps=12.32
 * 10 um / 1 um at 100 uA: the unit that every nFET mirror here and in hq_buffer copies
-xmdio nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.90 pd=0.58 ps=11.16
+xmdio ibias ibias sdio vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.90 pd=0.58 ps=11.16
+* The enable switch sits under the diode, where its gate sees the whole supply even at 1.62 V.
+xmsw sdio en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.90 as=4.35 pd=1.16 ps=11.74
+* wide pass gate, because at ss_cold both halves see under 0.9 V of drive
+xmpgn ibias en nbias vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.80 as=8.70 pd=1.16 ps=21.74
+xmpgp ibias enb nbias vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.80 as=8.70 pd=1.16 ps=21.74
 xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * VCO TAIL REFERENCE
-* two units always, a third in range 0: 300 uA against 200 uA, so the tail drops to two thirds in range 1
-xmta pref nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=1.45 as=2.18 pd=1.16 ps=12.32
-xmtb prb nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.90 pd=0.58 ps=11.16
-xmtbs pref r0en prb vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.90 pd=0.58 ps=11.16
-* pFET diode: hq_vco_core's tail is 30 of these at the same length
-xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=2.90 as=4.35 pd=1.16 ps=22.32
+* 240 uA always and 40 uA more in range 0: tails of 8.4 mA and 7.2 mA
+xmta pref nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
+xmtb prb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=6.16
+xmtbs pref r0en prb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+* pFET diode: the VCO tail is 30 of these at the same length
+xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.80 as=8.70 pd=1.16 ps=21.74
 xmpoff pref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * PBIAS FILTER
-* 20 kohm and 0.1 pF: tau 2 ns, settled well inside 10 ns
-xrf pref pbias vss sky130_fd_pr__res_high_po w=0.35 l=21
+* 2 kohm against the 2.5 pF tail gate: tau 5 ns
+xrf pref pbias vss sky130_fd_pr__res_high_po w=0.35 l=2
 xcf pbias vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmpoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * CLOCK DEVICE REPLICA
-* a tenth of one latch clock device (45 um / 0.15 um) at a tenth of its 625 uA
-xmrn pr nbias vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=2 ad=0.93 as=1.86 pd=0.58 ps=7.56
-xmrp pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xmrm vclk pr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-xmrep vclk vclk vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.31 as=1.31 pd=5.08 ps=5.08
+* 108 um / 0.15 um at 384 uA, a quarter of the mean current density of a latch clock device,
+* because the clock swing lifts each latch from this bias to 1.25 mA on average
+* 384 uA, so vclk charges both 0.7 pF couplers soon after enable
+xmrn pr nbias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.86 as=3.71 pd=0.58 ps=13.96
+xmrp pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
+xmrm vclk pr vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=1.16 ps=25.74
+xmrep vclk vclk vss vss sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=24 ad=42.77 as=44.56 pd=6.96 ps=28.22
 xmvoff vclk enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * WIRE LOADS

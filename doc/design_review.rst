@@ -1,0 +1,60 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, with concrete failing cases at the worst corner.
+The findings below were folded into the plan, and no requirement was eased.
+A second reading of the plan against the specification gave four more cases, listed after them.
+"Covered by" names the bench, row or fault in ``signoff/hunter_quad.toml`` that shows the case, or says that nothing does yet.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - The tank amplitude was budgeted at code 8, but the acceptance run is at code 15. Range 0, code 15 at ss_cold with cap high runs near 1.86 GHz with Rp near 137 ohm, which gives about 0.27 V per side at 7 mA.
+     - major
+     - The worst tank is budgeted instead. The tail is 9 mA in range 0, the switches are sized for Q 50, and the pair for 41 mS.
+     - Project row ``tank_amplitude`` (top.tank_mv, 300 mV per side or more, every corner), locked rows ``function`` and ``startup``.
+   * - DR2
+     - An off bank switch's drain sits at vdd and carries most of the tank swing, so at ff_hot it peaks near 2.45 V against its grounded gate. At a fixed tail the amplitude doubles from range 0, code 15 to range 1, code 0.
+     - major
+     - The pull-up to vdd is kept, because the specification asks for it. The tail is switched with range in ``hq_bias``, and the pair's n-well is tied to its common source. The varactor n-well stays at vdd so it remains an inversion-mode device.
+     - The ``stress`` bench at code 0 in both ranges, and the top bench's tank amplitude.
+   * - DR3
+     - A band search that keeps a bit while the count exceeds the target ends one code from the nearest in about half of all targets.
+     - major
+     - A fifth window compares code plus one, and the bench allows one count of synchroniser uncertainty.
+     - Not built yet: the band-select logic and its bench are on the pending list.
+   * - DR4
+     - The tail-less divider runs free near its self-oscillation frequency before the tank swings, so a dead VCO would still give quadrature outputs.
+     - major
+     - Outputs are measured only once every output period is twice the tank period within 1%. Start-up is defined to that point.
+     - Project row ``ratio`` (top.ratio, 1.99 to 2.01), and the planted fault ``vco_tail_off``, which must fail ``function_tt``.
+   * - DR5
+     - The divider and iq benches need vclk and nbias, which only ``hq_bias`` makes. Ideal sources there would fix vclk at its typical value.
+     - major
+     - Both benches contain ``hq_bias`` fed by the same real reference source as the top bench.
+     - The cell lists of the ``divider`` and ``iq`` benches.
+   * - DR6
+     - With Q-50 switches extracted finger by finger, the whole-circuit run at ss_cold would take about 50 minutes.
+     - major
+     - Wide devices are few multi-finger instances, the bias settles within 10 ns, and the top run ends at 80 ns.
+     - Run times of the top bench, recorded in the README.
+   * - DR7
+     - 41 mS at ss_cold needs about 450 um of pair width, which is 0.43 to 0.55 pF per side against the 0.35 pF budgeted.
+     - minor
+     - The pair is budgeted at 0.55 pF and the fixed trim MIM takes the remainder.
+     - Locked rows ``tune_low`` and ``tune_high``, and the code printed by the tuning bench.
+   * - DR8
+     - Clock devices of 45 um by 0.15 um load the coupler with about 0.12 pF per side, so a 0.05 pF coupler passes only 42% of the drive.
+     - major
+     - The coupler is 0.12 pF per side. The divider bench prints the clock amplitude at the gates.
+     - Locked row ``iq_error``, and the figure divider.clk_mv.
