@@ -68,6 +68,7 @@ reset
 
 save v(vdd) v(tank_p) v(tank_n) v(out0_p) v(out0_n) v(out90_p) v(out90_n)
 + v(out180_p) v(out180_n) v(out270_p) v(out270_n) i(vsup)
++ v(vctrl) v(xdut.xcore.cs) v(xdut.xrange.gate) v(xdut.xrange.sp) v(xdut.xrange.sn)
 tran 5p 80n 0 5p
 set numdgt=12
 let supply_w = -v(vdd) * i(vsup)
@@ -81,5 +82,6 @@ let out90 = v(out90_p) - v(out90_n)
 let out180 = v(out180_p) - v(out180_n)
 let out270 = v(out270_p) - v(out270_n)
 wrdata top.txt tank out0 out90 out180 out270 v(tank_p) v(tank_n)
+wrdata stress.txt v(vctrl) v(xdut.xcore.cs) v(xdut.xrange.gate) v(xdut.xrange.sp) v(xdut.xrange.sn)
 .endc
 .end

@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hunter_quad import measure
 
@@ -11,6 +13,7 @@ RATIO = 2.0
 
 time, (tank, out0, out90, out180, out270, tank_p, tank_n) = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "top.txt")
 outputs = [out0, out90, out180, out270]
+_, (vctrl, common_source, range_gate, range_p, range_n) = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "stress.txt")
 
 try:
     start = measure.settle_time(time, tank, outputs, RATIO, 0.01, 0.4)
@@ -30,6 +33,15 @@ print(f"ratio = {max(ratios, key=lambda ratio: abs(ratio - RATIO)):.5f}")
 # AMPLITUDES
 print(f"tank_mv = {1000 * min(measure.swing(t, side[window]) for side in (tank_p, tank_n)) / 2:.1f}")
 print(f"swing_mvpp = {1000 * min(measure.swing(t, out[window]) for out in outputs):.1f}")
+
+# DEVICE STRESS
+# varactor gate to channel, pair gate to drain and gate to source, and the range switch once it is off
+stress = [np.abs(side[window] - vctrl[window]).max() for side in (tank_p, tank_n)]
+stress += [np.abs(tank_p[window] - tank_n[window]).max()]
+stress += [np.abs(common_source[window] - side[window]).max() for side in (tank_p, tank_n)]
+if range_gate[window].max() < 0.5:
+    stress += [np.abs(node[window] - range_gate[window]).max() for node in (range_p, range_n)]
+print(f"stress_v = {max(stress):.3f}")
 
 # PHASES
 if settled:

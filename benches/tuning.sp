@@ -54,8 +54,10 @@ cw_bus_n tank_n 0 60f
 xcoupler 0 vclk tank_p tank_n clk_p clk_n hq_coupler
 xdivider vdd 0 clk_p clk_n i_p i_n q_p q_n hq_divider
 
-* START-UP KICK
+* START-UP KICKS
 ikick tank_n tank_p pulse(0 2m 0.2n 20p 20p 100p 1)
+* the divider must run, not hold its symmetric state, so that its clock gates load the tank as they do in use
+ikickdiv 0 i_p pulse(0 20u 1n 50p 50p 100p 1)
 
 .save v(tank_p) v(tank_n)
 
