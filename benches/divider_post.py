@@ -16,5 +16,7 @@ ratios = [input_hz / measure.frequency(time, output) for output in outputs]
 print(f"ratio = {max(ratios, key=lambda ratio: abs(ratio - RATIO)):.5f}")
 
 # AMPLITUDES
-print(f"clk_mv = {1000 * min(measure.swing(time, side) for side in (clk_p, clk_n)) / 2:.1f}")
+clock_mv = 1000 * min(measure.swing(time, side) for side in (clk_p, clk_n)) / 2
+print(f"clk_mv = {clock_mv:.1f}")
+print(f"clk_share_pct = {100 * clock_mv / (1000 * measure.swing(time, tank) / 4):.1f}")
 print(f"swing_mvpp = {1000 * min(measure.swing(time, output) for output in outputs):.1f}")

@@ -3,8 +3,8 @@
 * COUPLING CAPACITORS
 * 0.7 pF against about 0.13 pF of clock gates passes about 85% of the tank swing
 * bottom plate on the tank, where its parasitic adds to 4 pF and does not divide the clock
-xccp clk_p tank_p sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
-xccn clk_n tank_n sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xccp clk_p tank_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xccn clk_n tank_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * BIAS RESISTORS
 * about 1.8 kohm against 0.85 pF per clock node, tau 1.5 ns
