@@ -36,7 +36,7 @@ Findings of the plan review
    * - DR4
      - The tail-less divider runs free near its self-oscillation frequency before the tank swings, so a dead VCO would still give quadrature outputs.
      - major
-     - Outputs are measured only once every output period is twice the tank period within 1%. Start-up is defined to that point.
+     - Outputs are measured only once every output period is twice the tank period within 1%. Start-up is defined to that point. The divider as built does not run free: with both clocks at vclk a kick dies away as a damped ring near 1.2 GHz, so the check guards against a divider that would.
      - Project row ``ratio`` (top.ratio, 1.99 to 2.01), and the planted fault ``vco_tail_off``, which must fail ``function_tt``.
    * - DR5
      - The divider and iq benches need vclk and nbias, which only ``hq_bias`` makes. Ideal sources there would fix vclk at its typical value.
@@ -46,8 +46,8 @@ Findings of the plan review
    * - DR6
      - With Q-50 switches extracted finger by finger, the whole-circuit run at ss_cold would take about 50 minutes.
      - major
-     - Wide devices are few multi-finger instances, the bias settles within 10 ns, and the top run ends at 80 ns.
-     - Run times of the top bench, recorded in the README.
+     - Wide devices are few multi-finger instances, the pbias filter settles in about 5 ns, and the top run ends at 80 ns.
+     - Run times recorded in the README: 25 s for the longest single run, under 2 minutes for the whole sign-off run on 8 cores.
    * - DR7
      - 41 mS at ss_cold needs about 450 um of pair width, which is 0.43 to 0.55 pF per side against the 0.35 pF budgeted.
      - minor
@@ -56,5 +56,38 @@ Findings of the plan review
    * - DR8
      - Clock devices of 45 um by 0.15 um load the coupler with about 0.12 pF per side, so a 0.05 pF coupler passes only 42% of the drive.
      - major
-     - The coupler is 0.12 pF per side. The divider bench prints the clock amplitude at the gates.
-     - Locked row ``iq_error``, and the figure divider.clk_mv.
+     - The running clock gates load each clock node with about 0.13 pF, so even 0.12 pF of coupling passed only 66%. The coupler is 1.0 pF per side, which passes 87 to 91% of the tank-node amplitude. The divider bench prints the clock amplitude at the gates.
+     - Locked row ``iq_error``, and the project rows ``clock_share`` (met) and ``clock_amplitude`` (on the pending list).
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R2.1
+     - The band search runs while the loop filter rests at one end of vctrl, where the varactor can only move the frequency one way. A code 0.4 of a step slow at 0.3 V can never reach the target.
+     - major
+     - The receiver holds vctrl at 0.9 V until the search is done, and the model's code table is built at 0.9 V. The varactor must give at least one bank step of reach on each side of 0.9 V at every corner.
+     - Project rows ``reach_low`` and ``reach_high`` (1.70 steps or more). The band-select part is on the pending list with the logic.
+   * - R2.2
+     - Only the Q-minus-I angle was checked, so an out180 buffer wired uncrossed, or a skew in out180 or out270, would pass every row.
+     - major
+     - The top bench prints the least and greatest of the four successive phase steps, and the iq bench prints each step's error.
+     - Project rows ``quadrature_step_low``, ``quadrature_step_high``, ``iq_step_90_180``, ``iq_step_180_270`` and ``iq_step_270_0``.
+   * - R2.3
+     - A tuning bench that loads the tank with the coupler alone misses the clock gates behind it, about 3% of the range 1 capacitance, and reads the frequency too high.
+     - major
+     - The tuning bench loads the tank with the coupler and the divider, biased from hq_bias and running.
+     - Locked rows ``tune_low`` and ``tune_high``.
+   * - R2.4
+     - Device stress was taken at code 15, where the amplitude is lowest. At code 0 the amplitude reaches 0.6 to 0.68 V per side, the off switch 2.53 V and the varactor oxide 2.16 V at ff_hot.
+     - major
+     - Not fixed yet. A tail fixed per range cannot hold the amplitude within 0.3 to 0.55 V over the codes. A tail stepped by the bank code needs a code input on hq_bias or hq_vco_core, which changes the plan's block ports and needs its own review first.
+     - The ``stress`` bench at code 0 in both ranges, with project rows ``stress_amplitude``, ``stress_switch`` and ``stress_varactor`` on the pending list.
