@@ -1,4 +1,4 @@
-hq_divider driven through the tank impedance, four buffers loaded
+hq_divider and four loaded buffers driven through the tank impedance
 .include ../spice/hq_divider.spice
 
 .param fin=2.35e9

@@ -10,7 +10,7 @@ from hunter_quad import measure
 RATIO = 2.0
 TOLERANCE = 0.01
 
-time, (tank, out0, out90, out180, out270) = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "iq.txt")
+time, (tank, out0, out90, out180, out270, *_) = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "divider.txt")
 outputs = {"0": out0, "90": out90, "180": out180, "270": out270}
 
 # DIVISION CHECK

@@ -1,52 +1,8 @@
 hq stress: device voltages at code 0 and the top of vctrl
-.include ../spice/hq_bias.spice
-.include ../spice/hq_vco_core.spice
-.include ../spice/hq_varactor.spice
-.include ../spice/hq_capbank.spice
-.include ../spice/hq_rangebank.spice
-.include ../spice/hq_coupler.spice
-.include ../spice/hq_divider.spice
-.include ../spice/hq_latch.spice
-.include ../spice/hq_inductor.spice
+.include tank_rig.spice
 
-.param range=0
-
-* SUPPLY AND CONTROLS
-vsup vdd 0 {vdd}
-ven en_src 0 {vdd}
-ren en_src en 1k
-vrange range_src 0 {vdd*range}
-rrange range_src range 1k
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 0 1k
-rcode3 code3 0 1k
-
-* LOOP FILTER
-vctrl vctrl_src 0 1.5
-rctrl vctrl_src vctrl 10k
-cfilt vctrl 0 20p
-
-* REFERENCE CURRENT
-ib 0 ibias 100u
-rb 0 ibias 1meg
-
-* OSCILLATOR AND TANK
-xbias vdd 0 en range ibias pbias nbias vclk hq_bias
-xcore vdd 0 pbias tank_p tank_n hq_vco_core
-xvaractor vdd tank_p tank_n vctrl hq_varactor
-xbank vdd 0 tank_p tank_n code0 code1 code2 code3 hq_capbank
-xrange vdd 0 tank_p tank_n range hq_rangebank
-xl tank_p tank_n 0 hq_inductor fq={2.1e9+0.4e9*range}
-cw_bus_p tank_p 0 60f
-cw_bus_n tank_n 0 60f
-
-* DIVIDER LOAD
-xcoupler 0 vclk tank_p tank_n clk_p clk_n hq_coupler
-xdivider vdd 0 clk_p clk_n i_p i_n q_p q_n hq_divider
-
-* START-UP KICK
-ikick tank_n tank_p pulse(0 2m 0.2n 20p 20p 100p 1)
+.param code=0
+.param vc=1.5
 
 .save v(vdd) v(tank_p) v(tank_n) v(vctrl) v(xcore.cs)
 + v(xbank.s0p) v(xbank.s0n) v(xbank.s1p) v(xbank.s1n) v(xbank.s2p) v(xbank.s2n) v(xbank.s3p) v(xbank.s3n)

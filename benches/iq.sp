@@ -1,60 +1,0 @@
-hq_divider and buffers, quadrature of the four outputs
-.include ../spice/hq_divider.spice
-
-.param fin=2.5e9
-
-* SUPPLY AND CONTROLS
-vsup vdd 0 {vdd}
-ven en_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
-ren en_src en 1k
-vrange range 0 0
-
-* REFERENCE CURRENT
-iref 0 ibias 100u
-rref 0 ibias 1meg
-
-* TANK DRIVE
-* 0.3 V peak per side about 0 V, behind 100 ohm per side
-vtp tank_p_src 0 sin(0 0.3 {fin})
-vtn tank_n_src 0 sin(0 -0.3 {fin})
-rtp tank_p_src tank_p 100
-rtn tank_n_src tank_n 100
-
-* SYMMETRY BREAK
-* a 0.2 ns pulse of 20 uA into i_p, because a run without mismatch would otherwise stay metastable
-ikick 0 i_p pulse(0 20u 12n 50p 50p 100p 1)
-
-* DEVICE UNDER TEST
-xbias vdd 0 en range ibias pbias nbias vclk hq_bias
-xcoupler 0 vclk tank_p tank_n clk_p clk_n hq_coupler
-xdivider vdd 0 clk_p clk_n i_p i_n q_p q_n hq_divider
-
-* OUTPUT BUFFERS
-xout0 vdd 0 nbias i_p i_n out0_p out0_n hq_buffer
-xout180 vdd 0 nbias i_n i_p out180_p out180_n hq_buffer
-xout90 vdd 0 nbias q_p q_n out90_p out90_n hq_buffer
-xout270 vdd 0 nbias q_n q_p out270_p out270_n hq_buffer
-
-* OUTPUT LOADS
-cl0p out0_p 0 40f
-cl0n out0_n 0 40f
-cl90p out90_p 0 40f
-cl90n out90_n 0 40f
-cl180p out180_p 0 40f
-cl180n out180_n 0 40f
-cl270p out270_p 0 40f
-cl270n out270_n 0 40f
-
-.save v(tank_p) v(tank_n) v(out0_p) v(out0_n) v(out90_p) v(out90_n)
-+ v(out180_p) v(out180_n) v(out270_p) v(out270_n)
-
-.control
-tran 2p 40n 28n 2p
-let tank = v(tank_p) - v(tank_n)
-let out0 = v(out0_p) - v(out0_n)
-let out90 = v(out90_p) - v(out90_n)
-let out180 = v(out180_p) - v(out180_n)
-let out270 = v(out270_p) - v(out270_n)
-wrdata iq.txt tank out0 out90 out180 out270
-.endc
-.end
