@@ -26,7 +26,7 @@ xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.
 * VCO TAIL REFERENCE
 * 240 uA always and 40 uA more in range 0: tails of 8.4 mA and 7.2 mA
 xmta pref nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-xmtb prb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=6.16
+xmtb prb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
 xmtbs pref r0en prb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 * pFET diode: the VCO tail is 30 of these at the same length
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.80 as=8.70 pd=1.16 ps=21.74
@@ -39,13 +39,13 @@ xcf pbias vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmpoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * CLOCK DEVICE REPLICA
-* 108 um / 0.15 um at 384 uA, a quarter of the mean current density of a latch clock device,
-* because the clock swing lifts each latch from this bias to 1.25 mA on average
-* 384 uA, so vclk charges both 0.7 pF couplers soon after enable
+* 324 um / 0.15 um at 384 uA sets vclk well below the latch's mean current density,
+* because the full tank swing at the clock gates lifts each latch's mean current above its bias.
+* 384 uA, so vclk charges both 1 pF couplers soon after enable
 xmrn pr nbias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.86 as=3.71 pd=0.58 ps=13.96
 xmrp pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
 xmrm vclk pr vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=1.16 ps=25.74
-xmrep vclk vclk vss vss sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=24 ad=42.77 as=44.56 pd=6.96 ps=28.22
+xmrep vclk vclk vss vss sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=24 ad=46.98 as=50.89 pd=6.96 ps=34.54
 xmvoff vclk enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * WIRE LOADS

@@ -13,7 +13,7 @@ xmin out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22
 * TAIL
 * 72 um at 0.5 um gives about 1.2 mA from nbias with a third of the gate area of a 1 um device.
 * Four tails at 1 um would put 4 pF on nbias and slow the whole bias start-up to 35 ns.
-xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=2.32 ps=21.90
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=8 ad=10.44 as=13.05 pd=2.32 ps=20.90
 
 * WIRE LOADS
 cw_out_p out_p vss 5f
