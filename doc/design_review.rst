@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, with concrete failing cases at the worst corner.
 The findings below were folded into the plan, and no requirement was eased.
 A second reading of the plan against the specification gave four more cases, listed after them.
-"Covered by" names the bench, row or fault in ``signoff/hunter_quad.toml`` that shows the case, or says that nothing does yet.
+"Covered by" names the bench, row or fault in ``signoff/hunter_quad.toml`` that shows the case, or says that nothing does yet. Figures quoted here come from run R1 of the README (commit f96f568).
 
 Findings of the plan review
 ---------------------------
