@@ -7,7 +7,8 @@ hq_divider and four loaded buffers driven through the tank impedance
 vsup vdd 0 {vdd}
 ven en_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
 ren en_src en 1k
-vrange range 0 0
+vrange range_src 0 0
+rrange range_src range 1k
 
 * REFERENCE CURRENT
 iref 0 ibias 100u
