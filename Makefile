@@ -1,11 +1,12 @@
 # Hunter-Quad: simulation and sign-off entry points
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim check venv test signoff clean
+.PHONY: sim check venv test layout signoff clean
 
 sim: venv
 	signoff sim signoff/hunter_quad.toml top --corner tt --at range=0
@@ -21,8 +22,12 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
+# every drawn leaf into build/layout; klayout.db comes with the PDK's Python
+layout:
+	$(PYTHON_EXE) layout/draw.py build/layout
+
 # every configuration, whole; the last line of each run is its verdict
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff

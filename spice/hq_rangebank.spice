@@ -20,11 +20,4 @@ xsb sn gate sp vss sky130_fd_pr__nfet_01v8 w=384 l=0.15 nf=32 ad=55.68 as=59.16 
 xrp sp pull vss sky130_fd_pr__res_high_po w=0.35 l=22
 xrn sn pull vss sky130_fd_pr__res_high_po w=0.35 l=22
 
-* WIRE LOADS
-cw_tank_p tank_p vss 20f
-cw_tank_n tank_n vss 20f
-* switch nodes: wiring plus 3% of 2 pF as bottom plate
-cw_sp sp vss 70f
-cw_sn sn vss 70f
-
 .ends hq_rangebank

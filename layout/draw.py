@@ -1,0 +1,502 @@
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# LAYERS
+
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "polyres": (66, 13),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "rpm": (86, 20),
+}
+
+LABELS = {
+    "li": (67, 5),
+    "met1": (68, 5),
+    "met2": (69, 5),
+    "met3": (70, 5),
+    "met4": (71, 5),
+}
+
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+# cut: size, space, enclosure by the metal below, enclosure by the metal above
+CUTS = {
+    "licon": (0.17, 0.17, 0.0, 0.0),
+    "mcon": (0.17, 0.19, 0.08, 0.06),
+    "via1": (0.15, 0.17, 0.085, 0.085),
+    "via2": (0.20, 0.20, 0.085, 0.085),
+    "via3": (0.20, 0.20, 0.09, 0.09),
+}
+CUT_BETWEEN = {("li", "met1"): "mcon", ("met1", "met2"): "via1",
+               ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+
+LAYOUT = db.Layout()
+LAYOUT.dbu = 0.001
+
+
+# SHAPES
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    """Rectangle on a drawing layer, corners in um in any order."""
+    left, right = sorted((x0, x1))
+    bottom, top = sorted((y0, y1))
+    shape = db.Box(nm(left), nm(bottom), nm(right), nm(top))
+    cell.shapes(LAYOUT.layer(*LAYERS[layer])).insert(shape)
+    return (left, bottom, right, top)
+
+
+def label(cell, layer, x, y, net):
+    """Port or net name as text on a metal, read by Magic as a label on that metal."""
+    cell.shapes(LAYOUT.layer(*LABELS[layer])).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+
+
+def center(rect):
+    return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+
+
+def count(length, size, space):
+    """How many cuts of this size and spacing fit in a length."""
+    return max(0, int(math.floor((length + space + 1e-9) / (size + space))))
+
+
+def cuts(cell, cut, x0, y0, x1, y1):
+    """Fills a rectangle with an array of cuts, centred, and returns how many."""
+    size, space, _, _ = CUTS[cut]
+    left, right = sorted((x0, x1))
+    bottom, top = sorted((y0, y1))
+    columns = count(right - left, size, space)
+    rows = count(top - bottom, size, space)
+    if columns == 0 or rows == 0:
+        raise ValueError(f"no room for {cut} in {left:.3f} {bottom:.3f} {right:.3f} {top:.3f}")
+    pitch = size + space
+    start_x = snap(left + (right - left - (columns * pitch - space)) / 2)
+    start_y = snap(bottom + (top - bottom - (rows * pitch - space)) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x = start_x + i * pitch
+            y = start_y + j * pitch
+            box(cell, cut, x, y, x + size, y + size)
+    return columns * rows
+
+
+def stack(cell, x0, y0, x1, y1, bottom, top):
+    """Vias from one metal up to another over a rectangle, with each metal drawn over it.
+
+    The rectangle must hold one cut of every level with its enclosures."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for layer in levels:
+        box(cell, layer, x0, y0, x1, y1)
+    for lower, upper in zip(levels, levels[1:]):
+        cut = CUT_BETWEEN[(lower, upper)]
+        margin = max(CUTS[cut][2], CUTS[cut][3])
+        cuts(cell, cut, min(x0, x1) + margin, min(y0, y1) + margin,
+             max(x0, x1) - margin, max(y0, y1) - margin)
+    return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+
+def via(cell, x, y, bottom, top, columns=1, rows=1):
+    """Smallest via stack with an array of cuts, centred on a point."""
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    width = height = 0
+    for lower, upper in zip(levels, levels[1:]):
+        size, space, below, above = CUTS[CUT_BETWEEN[(lower, upper)]]
+        margin = max(below, above)
+        width = max(width, columns * (size + space) - space + 2 * margin)
+        height = max(height, rows * (size + space) - space + 2 * margin)
+    half_w = snap(width / 2 + 0.0049)
+    half_h = snap(height / 2 + 0.0049)
+    return stack(cell, x - half_w, y - half_h, x + half_w, y + half_h, bottom, top)
+
+
+def wire(cell, layer, points, width=None):
+    """Manhattan path of rectangles through the points, each segment extended by half a width."""
+    width = width or max(WIDTH[layer], 0.3)
+    half = width / 2
+    rects = []
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        if xa != xb and ya != yb:
+            raise ValueError("wire segments must be horizontal or vertical")
+        rects.append(box(cell, layer, min(xa, xb) - half, min(ya, yb) - half,
+                         max(xa, xb) + half, max(ya, yb) + half))
+    return rects
+
+
+# MOS
+
+SD = 0.29            # source and drain strip between gates, as in the netlists' ad and as
+GATE_BAR = 0.33      # poly under the gate contacts
+BAR_GAP = 0.16       # gate contacts 0.235 from p+ diffusion
+TAP = 0.41           # body tap row
+
+
+class Mos:
+    """Where a drawn transistor's terminals are, in um."""
+
+    def __init__(self):
+        self.buses = {}      # net: met2 rectangle above the diffusion
+        self.gate = None     # met1 rectangle under the diffusion
+        self.body = None     # met1 rectangle over the tap row
+        self.strips = []     # (x centre, net) of every diffusion strip
+        self.extent = None   # diffusion and tap, without implants and well
+
+
+def alternate(source, drain, fingers):
+    """Strip nets of a plain multi-finger device, source at both ends when fingers is even."""
+    return [source if i % 2 == 0 else drain for i in range(fingers + 1)]
+
+
+def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=None, well=True):
+    """Multi-finger nfet_01v8 or pfet_01v8 with its diffusion's lower left corner at (x, y).
+
+    nets names every source or drain strip from left to right, so the device has
+    len(nets) - 1 fingers of width w / fingers. Every strip gets a met1 strap up to
+    a met2 bus for its net, stacked above the diffusion in the order given (first
+    nearest). Gates join on a poly bar below the diffusion with a met1 bar, and a
+    body tap row with its own met1 bar lies below that. A dummy finger at each end
+    has its gate and its outer strip on the end strip's net."""
+    if kind not in ("nfet", "pfet"):
+        raise ValueError(kind)
+    fingers = len(nets) - 1
+    width = snap(w / fingers)
+    if abs(width * fingers - w) > 1e-6 or width < 0.42:
+        raise ValueError(f"{kind} w={w} does not split into {fingers} fingers on the grid")
+    strip_nets = list(nets)
+    roles = ["gate"] * fingers
+    if dummy:
+        strip_nets = [nets[0]] + strip_nets + [nets[-1]]
+        roles = ["dummy"] + roles + ["dummy"]
+    order = list(order or dict.fromkeys(nets))
+    device = Mos()
+    pitch = SD + l
+
+    # DIFFUSION
+    right = x + len(strip_nets) * SD + len(roles) * l
+    box(cell, "diff", x, y, right, y + width)
+    implant, tap_implant = ("nsdm", "psdm") if kind == "nfet" else ("psdm", "nsdm")
+    box(cell, implant, x - 0.125, y - 0.125, right + 0.125, y + width + 0.125)
+
+    # STRIPS
+    licon_rows = count(width - 0.12, 0.17, 0.17)
+    licon_y = snap(y + (width - (licon_rows * 0.34 - 0.17)) / 2)
+    mcon_rows = count(width - 0.12, 0.17, 0.19)
+    mcon_y = snap(y + (width - (mcon_rows * 0.36 - 0.19)) / 2)
+    bus_y = {}
+    level = y + width + 0.4
+    strip_li = []
+    for net in order:
+        bus_y[net] = (level, level + bus)
+        level += bus + 0.3
+    for i, net in enumerate(strip_nets):
+        left = x + i * pitch
+        middle = left + SD / 2
+        device.strips.append((middle, net))
+        for j in range(licon_rows):
+            box(cell, "licon", left + 0.06, licon_y + j * 0.34, left + 0.23, licon_y + j * 0.34 + 0.17)
+        strip_li.append(box(cell, "li", left + 0.06, min(licon_y - 0.08, mcon_y),
+            left + 0.23, max(licon_y + licon_rows * 0.34 - 0.09, mcon_y + mcon_rows * 0.36 - 0.19)))
+        for j in range(mcon_rows):
+            box(cell, "mcon", left + 0.06, mcon_y + j * 0.36, left + 0.23, mcon_y + j * 0.36 + 0.17)
+        strap_top = bus_y[net][1]
+        box(cell, "met1", middle - 0.13, mcon_y - 0.06, middle + 0.13, strap_top)
+        cuts(cell, "via1", middle - 0.075, bus_y[net][0] + 0.085, middle + 0.075, bus_y[net][1] - 0.085)
+    for net, (bottom, top) in bus_y.items():
+        device.buses[net] = box(cell, "met2", x - 0.1, bottom, right + 0.1, top)
+
+    # GATES
+    bar_bottom = y - BAR_GAP - GATE_BAR
+    gate_lefts = [x + SD + i * pitch for i in range(len(roles))]
+    for left, role in zip(gate_lefts, roles):
+        box(cell, "poly", left, bar_bottom, left + l, y + width + 0.13)
+    main = [left for left, role in zip(gate_lefts, roles) if role == "gate"]
+    bar = box(cell, "poly", main[0] - 0.06, bar_bottom, main[-1] + l + 0.06, y - BAR_GAP)
+    contact_bottom = bar_bottom + 0.08
+    contacts = count(bar[2] - bar[0] - 0.1, 0.17, 0.17)
+    start = snap(bar[0] + (bar[2] - bar[0] - (contacts * 0.34 - 0.17)) / 2)
+    for j in range(contacts):
+        box(cell, "licon", start + j * 0.34, contact_bottom, start + j * 0.34 + 0.17, contact_bottom + 0.17)
+    li_bar = box(cell, "li", start - 0.08, contact_bottom, start + contacts * 0.34 - 0.17 + 0.08,
+                 contact_bottom + 0.17)
+    cuts(cell, "mcon", li_bar[0], li_bar[1], li_bar[2], li_bar[3])
+    device.gate = box(cell, "met1", li_bar[0] - 0.06, contact_bottom - 0.03, li_bar[2] + 0.06,
+                      contact_bottom + 0.2)
+    npc_left = start - 0.1
+    npc_right = start + contacts * 0.34 - 0.17 + 0.1
+
+    # BODY TAPS
+    tap_top = bar_bottom - 0.36
+    tap_bottom = tap_top - TAP
+    tap_right = max(right, x + 0.58)
+    box(cell, "tap", x, tap_bottom, tap_right, tap_top)
+    box(cell, tap_implant, x - 0.125, tap_bottom - 0.125, tap_right + 0.125, tap_top + 0.125)
+    cuts(cell, "licon", x + 0.12, tap_bottom + 0.12, tap_right - 0.12, tap_top - 0.12)
+    tap_li = box(cell, "li", x + 0.04, tap_bottom + 0.12, tap_right - 0.04, tap_top - 0.12)
+    cuts(cell, "mcon", tap_li[0] + 0.06, tap_li[1], tap_li[2] - 0.06, tap_li[3])
+    device.body = box(cell, "met1", x, tap_li[1] - 0.03, tap_right, tap_li[3] + 0.03)
+
+    # DUMMY GATES
+    # each dummy gate is tied through a pad on its outer side to its own outer strip, so the
+    # dummy is shorted on every terminal but the body and drops out of LVS
+    for left, role in zip(gate_lefts, roles):
+        if role != "dummy":
+            continue
+        if left < main[0]:
+            pad = box(cell, "poly", left + l - 0.33, bar_bottom, left + l, y - BAR_GAP)
+            pad_x = pad[0] + 0.05
+        else:
+            pad = box(cell, "poly", left, bar_bottom, left + 0.33, y - BAR_GAP)
+            pad_x = pad[2] - 0.22
+        box(cell, "licon", pad_x, contact_bottom, pad_x + 0.17, contact_bottom + 0.17)
+        box(cell, "li", pad_x - 0.08, contact_bottom, pad_x + 0.25, contact_bottom + 0.17)
+        outer = strip_li[0] if left < main[0] else strip_li[-1]
+        box(cell, "li", outer[0], contact_bottom, outer[2], outer[1] + 0.1)
+        npc_left = min(npc_left, pad_x - 0.1)
+        npc_right = max(npc_right, pad_x + 0.27)
+    box(cell, "npc", npc_left, contact_bottom - 0.1, npc_right, contact_bottom + 0.27)
+
+    # WELL
+    if kind == "pfet" and well:
+        box(cell, "nwell", x - 0.18, tap_bottom - 0.18, max(right, tap_right) + 0.18, y + width + 0.18)
+    device.extent = (x, tap_bottom, max(right, tap_right), y + width)
+    return device
+
+
+# MIM CAPACITOR
+
+def mim(cell, x, y, w, l, plate=0.2):
+    """cap_mim_m3_1 of w by l with its lower left corner at (x, y).
+
+    The top plate is contacted to met4, which is returned. The met3 bottom plate is
+    drawn around the capm by plate, and a caller that joins several units draws one
+    larger met3 plate instead (plate=0)."""
+    capm = box(cell, "capm", x, y, x + w, y + l)
+    if plate:
+        box(cell, "met3", x - plate, y - plate, x + w + plate, y + l + plate)
+    cuts(cell, "via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3)
+    top = box(cell, "met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+    return {"capm": capm, "top": top}
+
+
+# POLY RESISTOR
+
+RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+RES_HEAD = 2.08
+
+
+def poly_res(cell, x, y, w, l):
+    """res_high_po of width w and body length l, vertical, body's lower left corner at (x, y).
+
+    Returns the met1 of the lower and upper heads. The body's third terminal is
+    whatever well or substrate it sits on."""
+    if w not in RES_WIDTHS:
+        raise ValueError(f"res_high_po width {w} is not one of the kit's {RES_WIDTHS}")
+    bottom = y - RES_HEAD
+    top = y + l + RES_HEAD
+    box(cell, "poly", x, bottom, x + w, top)
+    box(cell, "polyres", x, y, x + w, y + l)
+    box(cell, "psdm", x - 0.11, bottom - 0.11, x + w + 0.11, top + 0.11)
+    box(cell, "npc", x - 0.095, bottom - 0.095, x + w + 0.095, top + 0.095)
+    spread = max(0.0, (1.27 - w - 0.4) / 2)
+    box(cell, "rpm", x - 0.2 - spread, bottom - 0.2, x + w + 0.2 + spread, top + 0.2)
+    columns = max(1, count(w - 0.16, 0.19, 0.17))
+    first = snap(x + (w - (columns * 0.36 - 0.17)) / 2)
+    heads = []
+    for start in (bottom, y + l):
+        for i in range(columns):
+            left = first + i * 0.36
+            box(cell, "licon", left, start, left + 0.19, start + 2.0)
+        li = box(cell, "li", first - 0.08, start - 0.08, first + columns * 0.36 - 0.17 + 0.08, start + 2.08)
+        for i in range(columns):
+            middle = first + i * 0.36 + 0.095
+            cuts(cell, "mcon", middle - 0.085, li[1] + 0.06, middle + 0.085, li[3] - 0.06)
+        heads.append(box(cell, "met1", li[0] + 0.04, li[1] + 0.03, li[2] - 0.04, li[3] - 0.03))
+    return heads
+
+
+# HQ_LATCH
+
+
+# HQ_COUPLER
+
+
+# HQ_BUFFER
+
+
+# HQ_CAPBANK
+
+
+# HQ_RANGEBANK
+
+def draw_hq_rangebank(cell):
+    # SWITCH
+    # two mirrored halves about x = 0 with p and n swapped, each with a dummy finger at both ends
+    fingers = 32
+    finger_w = 12.0
+    left_nets = alternate("sn", "sp", fingers)
+    right_nets = alternate("sp", "sn", fingers)
+    half = len(left_nets) + 1
+    span = (half + 1) * SD + half * 0.15
+    left = mos(cell, -1.5 - span, 0, "nfet", fingers * finger_w, 0.15, left_nets, "gate", "vss",
+               dummy=True, bus=1.0, order=["sp", "sn"])
+    right = mos(cell, 1.5, 0, "nfet", fingers * finger_w, 0.15, right_nets, "gate", "vss",
+                dummy=True, bus=1.0, order=["sn", "sp"])
+    box(cell, "met1", left.gate[2], left.gate[1], right.gate[0], left.gate[3])
+    box(cell, "met1", left.body[2], left.body[1], right.body[0], left.body[3])
+
+    # BUS CROSSOVER
+    # the lower bus of each half goes to the plate above it, and the upper buses swap sides
+    low = left.buses["sp"]
+    high = left.buses["sn"]
+    box(cell, "met2", low[2], low[1], 0.3, low[3])
+    box(cell, "met2", -0.2, low[1], 0.3, high[3])
+    box(cell, "met2", -0.2, high[1], right.buses["sp"][0], high[3])
+    box(cell, "met2", high[2], high[1], -0.8, high[3])
+    box(cell, "met2", 0.8, low[1], right.buses["sn"][0], low[3])
+    cross_high = center((-1.4, high[1], -0.8, high[3]))
+    cross_low = center((0.8, low[1], 1.4, low[3]))
+    via(cell, cross_high[0], cross_high[1], "met2", "met3")
+    via(cell, cross_low[0], cross_low[1], "met2", "met3")
+    wire(cell, "met3", [cross_high, (cross_low[0], cross_high[1]), cross_low], 0.4)
+
+    # MIM PAIRS
+    unit = 22.0
+    bottom = 17.0
+    for side, x0, net, lower in ((-1, -1.5 - unit, "tank_p", low), (1, 1.5, "tank_n", right.buses["sn"])):
+        plate = box(cell, "met3", x0 - 0.2, bottom - 0.2, x0 + unit + 0.2, bottom + 2 * unit + 1.2)
+        first = mim(cell, x0, bottom, unit, unit, plate=0)
+        second = mim(cell, x0, bottom + unit + 1.0, unit, unit, plate=0)
+        box(cell, "met4", first["top"][0], first["top"][3], first["top"][2], second["top"][1])
+        label(cell, "met4", *center(first["top"]), net)
+        # plate reaches down over both buses of its half, with vias into the lower one only
+        inner = -2.0 if side < 0 else 2.0
+        outer = lower[0] + 0.4 if side < 0 else lower[2] - 0.4
+        box(cell, "met3", outer, lower[1], inner, plate[1])
+        cuts(cell, "via2", min(outer, inner) + 0.085, lower[1] + 0.085, max(outer, inner) - 0.085,
+             lower[3] - 0.085)
+
+    # DRIVERS
+    base = -9.5
+    first = mos(cell, -7.0, base, "nfet", 2, 0.15, ["vss", "gate"], "range", "vss")
+    second = mos(cell, -4.0, base, "pfet", 4, 0.15, ["vdd", "gate"], "range", "vdd")
+    third = mos(cell, 1.5, base, "pfet", 2, 0.15, ["vdd", "pull"], "gate", "vdd")
+    fourth = mos(cell, 5.0, base, "nfet", 1, 0.15, ["vss", "pull"], "gate", "vss")
+    box(cell, "met1", first.gate[2], first.gate[1], second.gate[0], first.gate[3])
+    box(cell, "met1", -0.2, third.gate[1], third.gate[0], third.gate[3])
+    box(cell, "met1", third.gate[2], third.gate[1], fourth.gate[0], third.gate[3])
+    label(cell, "met1", *center(first.gate), "range")
+
+    # TRACKS
+    pull_y, vdd_y, vss_y = base - 2.6, base - 3.6, base - 4.6
+    wire(cell, "met4", [(-28.0, pull_y), (28.0, pull_y)], 0.6)
+    wire(cell, "met4", [(-9.0, vdd_y), (11.0, vdd_y)], 0.6)
+    wire(cell, "met4", [(-9.0, vss_y), (11.0, vss_y)], 0.6)
+    label(cell, "met4", -8.5, vdd_y, "vdd")
+    label(cell, "met4", -8.5, vss_y, "vss")
+
+    # GATE NET
+    gate_y = base + 6.5
+    trunk_bottom = center(third.gate)[1]
+    trunk_top = center(left.gate)[1]
+    via(cell, 0.0, trunk_bottom, "met1", "met3")
+    via(cell, 0.0, trunk_top, "met1", "met3")
+    wire(cell, "met3", [(0.0, trunk_bottom), (0.0, trunk_top)], 0.4)
+    drops = []
+    for device in (first, second):
+        x = center(device.buses["gate"])[0]
+        via(cell, x, center(device.buses["gate"])[1], "met2", "met3")
+        wire(cell, "met3", [(x, center(device.buses["gate"])[1]), (x, gate_y)], 0.4)
+        drops.append(x)
+    wire(cell, "met3", [(drops[0], gate_y), (0.0, gate_y)], 0.4)
+
+    # SUPPLY TIES
+    for device, net, track in ((first, "vss", vss_y), (second, "vdd", vdd_y),
+                               (third, "vdd", vdd_y), (fourth, "vss", vss_y)):
+        x = center(device.buses[net])[0]
+        via(cell, x, center(device.body)[1], "met1", "met3")
+        via(cell, x, center(device.buses[net])[1], "met2", "met3")
+        wire(cell, "met3", [(x, center(device.buses[net])[1]), (x, track)], 0.4)
+        via(cell, x, track, "met3", "met4")
+    via(cell, 10.0, center(right.body)[1], "met1", "met3")
+    wire(cell, "met3", [(10.0, center(right.body)[1]), (10.0, vss_y)], 0.4)
+    via(cell, 10.0, vss_y, "met3", "met4")
+
+    # PULL-UPS
+    for device in (third, fourth):
+        bus = device.buses["pull"]
+        box(cell, "met2", bus[2], bus[1], bus[2] + 1.0, bus[3])
+        x = bus[2] + 0.6
+        via(cell, x, center(bus)[1], "met2", "met3")
+        wire(cell, "met3", [(x, center(bus)[1]), (x, pull_y)], 0.4)
+        via(cell, x, pull_y, "met3", "met4")
+    for side in (-1, 1):
+        x = -26.0 if side < 0 else 25.65
+        heads = poly_res(cell, x, 20.0, 0.35, 22.0)
+        lower = center(heads[0])
+        upper = center(heads[1])
+        via(cell, lower[0], lower[1], "met1", "met3")
+        via(cell, upper[0], upper[1], "met1", "met3")
+        edge = 28.0 * side
+        wire(cell, "met3", [lower, (edge, lower[1]), (edge, pull_y)], 0.4)
+        via(cell, edge, pull_y, "met3", "met4")
+        plate_edge = -23.5 if side < 0 else 23.5
+        wire(cell, "met3", [upper, (plate_edge, upper[1])], 0.4)
+
+
+# HQ_VARACTOR
+
+
+# HQ_VCO_CORE
+
+
+# HQ_BIAS
+
+
+# OUTPUT
+
+ORDER = ["hq_latch", "hq_coupler", "hq_buffer", "hq_capbank", "hq_rangebank",
+         "hq_varactor", "hq_vco_core", "hq_bias"]
+
+
+def main(arguments):
+    folder = arguments[0] if arguments else "build/layout"
+    os.makedirs(folder, exist_ok=True)
+    drawers = {name: globals()[f"draw_{name}"] for name in ORDER if f"draw_{name}" in globals()}
+    for name, draw in drawers.items():
+        LAYOUT.clear()
+        cell = LAYOUT.create_cell(name)
+        draw(cell)
+        LAYOUT.write(os.path.join(folder, f"{name}.gds"))
+        print(f"{name}: {os.path.join(folder, name + '.gds')}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
