@@ -133,6 +133,9 @@ def via(cell, x, y, bottom, top, columns=1, rows=1):
         margin = max(below, above)
         width = max(width, columns * (size + space) - space + 2 * margin)
         height = max(height, rows * (size + space) - space + 2 * margin)
+    if {"met3", "met4"} & set(levels):
+        # met3 and met4 need 0.24 um2
+        width, height = max(width, 0.49), max(height, 0.49)
     half_w = snap(width / 2 + 0.0049)
     half_h = snap(height / 2 + 0.0049)
     return stack(cell, x - half_w, y - half_h, x + half_w, y + half_h, bottom, top)
@@ -270,14 +273,16 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
         if role != "dummy":
             continue
         if left < main[0]:
-            pad = box(cell, "poly", left + l - 0.33, bar_bottom, left + l, y - BAR_GAP)
+            outer = strip_li[0]
+            pad = box(cell, "poly", min(left, left + l - 0.33), bar_bottom, left + l, y - BAR_GAP)
             pad_x = pad[0] + 0.05
+            box(cell, "li", outer[0], contact_bottom, pad_x + 0.25, contact_bottom + 0.17)
         else:
-            pad = box(cell, "poly", left, bar_bottom, left + 0.33, y - BAR_GAP)
+            outer = strip_li[-1]
+            pad = box(cell, "poly", left, bar_bottom, max(left + l, left + 0.33), y - BAR_GAP)
             pad_x = pad[2] - 0.22
+            box(cell, "li", pad_x - 0.08, contact_bottom, outer[2], contact_bottom + 0.17)
         box(cell, "licon", pad_x, contact_bottom, pad_x + 0.17, contact_bottom + 0.17)
-        box(cell, "li", pad_x - 0.08, contact_bottom, pad_x + 0.25, contact_bottom + 0.17)
-        outer = strip_li[0] if left < main[0] else strip_li[-1]
         box(cell, "li", outer[0], contact_bottom, outer[2], outer[1] + 0.1)
         npc_left = min(npc_left, pad_x - 0.1)
         npc_right = max(npc_right, pad_x + 0.27)
