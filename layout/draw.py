@@ -317,33 +317,45 @@ RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 RES_HEAD = 2.08
 
 
-def poly_res(cell, x, y, w, l):
-    """res_high_po of width w and body length l, vertical, body's lower left corner at (x, y).
+def poly_res(cell, x, y, w, l, horizontal=False):
+    """res_high_po of width w and body length l, body's lower left corner at (x, y).
 
-    Returns the met1 of the lower and upper heads. The body's third terminal is
-    whatever well or substrate it sits on."""
+    The body runs up, or to the right when horizontal. Returns the met1 of the
+    two heads, lower or left one first. The body's third terminal is whatever
+    well or substrate it sits on."""
     if w not in RES_WIDTHS:
         raise ValueError(f"res_high_po width {w} is not one of the kit's {RES_WIDTHS}")
-    bottom = y - RES_HEAD
-    top = y + l + RES_HEAD
-    box(cell, "poly", x, bottom, x + w, top)
-    box(cell, "polyres", x, y, x + w, y + l)
-    box(cell, "psdm", x - 0.11, bottom - 0.11, x + w + 0.11, top + 0.11)
-    box(cell, "npc", x - 0.095, bottom - 0.095, x + w + 0.095, top + 0.095)
+
+    # along is the body's direction, across its width
+    def place(along0, across0, along1, across1):
+        if horizontal:
+            return (along0, across0, along1, across1)
+        return (across0, along0, across1, along1)
+
+    def put(layer, *corners):
+        return box(cell, layer, *place(*corners))
+
+    start, side = (x, y) if horizontal else (y, x)
+    first_end = start - RES_HEAD
+    last_end = start + l + RES_HEAD
+    put("poly", first_end, side, last_end, side + w)
+    put("polyres", start, side, start + l, side + w)
+    put("psdm", first_end - 0.11, side - 0.11, last_end + 0.11, side + w + 0.11)
+    put("npc", first_end - 0.095, side - 0.095, last_end + 0.095, side + w + 0.095)
     spread = max(0.0, (1.27 - w - 0.4) / 2)
-    box(cell, "rpm", x - 0.2 - spread, bottom - 0.2, x + w + 0.2 + spread, top + 0.2)
+    put("rpm", first_end - 0.2, side - 0.2 - spread, last_end + 0.2, side + w + 0.2 + spread)
     columns = max(1, count(w - 0.16, 0.19, 0.17))
-    first = snap(x + (w - (columns * 0.36 - 0.17)) / 2)
+    first = snap(side + (w - (columns * 0.36 - 0.17)) / 2)
     heads = []
-    for start in (bottom, y + l):
+    for head in (first_end, start + l):
         for i in range(columns):
-            left = first + i * 0.36
-            box(cell, "licon", left, start, left + 0.19, start + 2.0)
-        li = box(cell, "li", first - 0.08, start - 0.08, first + columns * 0.36 - 0.17 + 0.08, start + 2.08)
+            put("licon", head, first + i * 0.36, head + 2.0, first + i * 0.36 + 0.19)
+        across0, across1 = first - 0.08, first + columns * 0.36 - 0.17 + 0.08
+        put("li", head - 0.08, across0, head + 2.08, across1)
         for i in range(columns):
             middle = first + i * 0.36 + 0.095
-            cuts(cell, "mcon", middle - 0.085, li[1] + 0.06, middle + 0.085, li[3] - 0.06)
-        heads.append(box(cell, "met1", li[0] + 0.04, li[1] + 0.03, li[2] - 0.04, li[3] - 0.03))
+            cuts(cell, "mcon", *place(head - 0.02, middle - 0.085, head + 2.02, middle + 0.085))
+        heads.append(put("met1", head - 0.05, across0 + 0.04, head + 2.05, across1 - 0.04))
     return heads
 
 
@@ -358,55 +370,207 @@ def poly_res(cell, x, y, w, l):
 
 # HQ_CAPBANK
 
+def switch_pair(cell, y, fingers, finger_w, p, n, gate):
+    """Bank switch between the nodes p and n, as two mirrored halves about x = 0.
 
-# HQ_RANGEBANK
-
-def draw_hq_rangebank(cell):
-    # SWITCH
-    # two mirrored halves about x = 0 with p and n swapped, each with a dummy finger at both ends
-    fingers = 32
-    finger_w = 12.0
-    left_nets = alternate("sn", "sp", fingers)
-    right_nets = alternate("sp", "sn", fingers)
-    half = len(left_nets) + 1
-    span = (half + 1) * SD + half * 0.15
-    left = mos(cell, -1.5 - span, 0, "nfet", fingers * finger_w, 0.15, left_nets, "gate", "vss",
-               dummy=True, bus=1.0, order=["sp", "sn"])
-    right = mos(cell, 1.5, 0, "nfet", fingers * finger_w, 0.15, right_nets, "gate", "vss",
-                dummy=True, bus=1.0, order=["sn", "sp"])
+    Each half has fingers fingers of finger_w and a dummy at each end. Its lower
+    bus is its own side's node (p on the left) and the upper buses cross over at
+    the axis. Returns both halves."""
+    left_nets = alternate(n, p, fingers)
+    right_nets = alternate(p, n, fingers)
+    strips = len(left_nets) + 2
+    span = strips * SD + (strips - 1) * 0.15
+    left = mos(cell, -1.5 - span, y, "nfet", fingers * finger_w, 0.15, left_nets, gate, "vss",
+               dummy=True, bus=1.0, order=[p, n])
+    right = mos(cell, 1.5, y, "nfet", fingers * finger_w, 0.15, right_nets, gate, "vss",
+                dummy=True, bus=1.0, order=[n, p])
     box(cell, "met1", left.gate[2], left.gate[1], right.gate[0], left.gate[3])
     box(cell, "met1", left.body[2], left.body[1], right.body[0], left.body[3])
 
     # BUS CROSSOVER
-    # the lower bus of each half goes to the plate above it, and the upper buses swap sides
-    low = left.buses["sp"]
-    high = left.buses["sn"]
+    low = left.buses[p]
+    high = left.buses[n]
     box(cell, "met2", low[2], low[1], 0.3, low[3])
     box(cell, "met2", -0.2, low[1], 0.3, high[3])
-    box(cell, "met2", -0.2, high[1], right.buses["sp"][0], high[3])
+    box(cell, "met2", -0.2, high[1], right.buses[p][0], high[3])
     box(cell, "met2", high[2], high[1], -0.8, high[3])
-    box(cell, "met2", 0.8, low[1], right.buses["sn"][0], low[3])
+    box(cell, "met2", 0.8, low[1], right.buses[n][0], low[3])
     cross_high = center((-1.4, high[1], -0.8, high[3]))
     cross_low = center((0.8, low[1], 1.4, low[3]))
     via(cell, cross_high[0], cross_high[1], "met2", "met3")
     via(cell, cross_low[0], cross_low[1], "met2", "met3")
     wire(cell, "met3", [cross_high, (cross_low[0], cross_high[1]), cross_low], 0.4)
+    return left, right
+
+
+def plate_tap(cell, device, net, plate_edge, side):
+    """met3 from a bottom plate's inner edge over a switch half's buses, with vias into its own bus."""
+    bus = device.buses[net]
+    others = [rect for other, rect in device.buses.items() if other != net]
+    top = max([bus[3]] + [rect[3] for rect in others])
+    inner = -2.0 if side < 0 else 2.0
+    box(cell, "met3", plate_edge, bus[1], inner, top)
+    start = bus[0] + 0.4 if side < 0 else bus[2] - 0.4
+    cuts(cell, "via2", min(start, inner) + 0.085, bus[1] + 0.085, max(start, inner) - 0.085, bus[3] - 0.085)
+
+
+UNIT = 8.4           # bank MIM unit, 0.15 pF
+SLICE = 34.5         # bank bit pitch
+EDGE = 50.0          # tank trunks; supply trunks 2 um further out
+
+
+def capbank_bit(cell, bit, base):
+    p, n, gate, back, code = f"s{bit}p", f"s{bit}n", f"g{bit}", f"cb{bit}", f"code{bit}"
+    y = base + 9.5
+    units = 2 ** bit
+
+    # SWITCH
+    left, right = switch_pair(cell, y, 2 * units, 12.0, p, n, gate)
+
+    # MIM UNITS
+    rows = 1 if units == 1 else 2
+    columns = units // rows
+    inner = max(right.extent[2] + 1.5, 8.5)
+    bottom = y - 1.5
+    height = rows * UNIT + (rows - 1) * 1.0
+    width = columns * UNIT + (columns - 1) * 1.0
+    plates = {}
+    for side, net, tank, device in ((-1, p, "tank_p", left), (1, n, "tank_n", right)):
+        near, far = side * inner, side * (inner + width)
+        plate = box(cell, "met3", near - side * 0.2, bottom - 0.2, far + side * 0.2,
+                    max(bottom + height + 0.2, device.buses[net][3]))
+        plates[side] = plate
+        for column in range(columns):
+            for row in range(rows):
+                x0 = near + side * column * (UNIT + 1.0)
+                x0 = x0 if side > 0 else x0 - UNIT
+                mim(cell, x0, bottom + row * (UNIT + 1.0), UNIT, UNIT, plate=0)
+        plate_tap(cell, device, net, near - side * 0.2, side)
+
+        # top plates to the tank trunk, one strip a row
+        for row in range(rows):
+            middle = bottom + row * (UNIT + 1.0) + UNIT / 2
+            box(cell, "met4", near + side * 0.2, middle - 1.0, side * EDGE, middle + 1.0)
+            via(cell, side * EDGE, middle, "met3", "met4", 2, 4)
+
+    # DRIVERS
+    wide = 2 if bit >= 2 else 1
+    first = mos(cell, -7.0, base, "nfet", 1, 0.15, ["vss", back], code, "vss")
+    second = mos(cell, -4.0, base, "pfet", 2, 0.15, ["vdd", back], code, "vdd")
+    third = mos(cell, 1.5, base, "pfet", 2 * wide, 0.15, ["vdd", gate], back, "vdd")
+    fourth = mos(cell, 5.0, base, "nfet", wide, 0.15, ["vss", gate], back, "vss")
+    box(cell, "met1", first.gate[2], first.gate[1], second.gate[0], first.gate[3])
+    box(cell, "met1", -0.2, third.gate[1], third.gate[0], third.gate[3])
+    box(cell, "met1", third.gate[2], third.gate[1], fourth.gate[0], third.gate[3])
+    label(cell, "met1", *center(first.gate), code)
+
+    # PULL-UPS
+    # returned to the first inverter's output, so an on switch draws no current
+    level = base - 6.5
+    res_left = poly_res(cell, -1.2 - RES_HEAD - 22.0, level - 0.175, 0.35, 22.0, horizontal=True)
+    res_right = poly_res(cell, 1.2 + RES_HEAD, level - 0.175, 0.35, 22.0, horizontal=True)
+    box(cell, "met1", res_left[1][2], res_left[1][1], res_right[0][0], res_left[1][3])
+    for head, plate, side in ((res_left[0], plates[-1], -1), (res_right[1], plates[1], 1)):
+        x, _ = center(head)
+        via(cell, x, level, "met1", "met3")
+        link = plate[1] + 1.0
+        wire(cell, "met3", [(x, level), (x, link), (plate[2] if side < 0 else plate[0], link)], 0.6)
+
+    # INVERTER OUTPUT TO PULL-UPS AND SECOND GATE
+    line = base + 6.5
+    via(cell, 0.0, center(third.gate)[1], "met1", "met3")
+    via(cell, 0.0, level, "met1", "met3")
+    wire(cell, "met3", [(0.0, level), (0.0, line)], 0.4)
+    via(cell, 0.0, line, "met3", "met4")
+    for device in (first, second):
+        x, bus_y = center(device.buses[back])
+        via(cell, x, bus_y, "met2", "met3")
+        wire(cell, "met3", [(x, bus_y), (x, line)], 0.4)
+        via(cell, x, line, "met3", "met4")
+    wire(cell, "met4", [(center(first.buses[back])[0], line), (0.0, line)], 0.6)
+
+    # SECOND INVERTER TO SWITCH GATES
+    bus = third.buses[gate]
+    box(cell, "met2", bus[2], bus[1], bus[2] + 1.0, bus[3])
+    riser = bus[2] + 0.6
+    via(cell, riser, center(bus)[1], "met2", "met3")
+    via(cell, riser, center(right.gate)[1], "met1", "met3")
+    wire(cell, "met3", [(riser, center(bus)[1]), (riser, center(right.gate)[1])], 0.4)
+    bus = fourth.buses[gate]
+    box(cell, "met2", bus[2], bus[1], bus[2] + 1.0, bus[3])
+    x = bus[2] + 0.6
+    via(cell, x, center(bus)[1], "met2", "met3")
+    wire(cell, "met3", [(x, center(bus)[1]), (x, base + 7.5), (riser, base + 7.5)], 0.4)
+
+    # SUPPLIES
+    vdd_y, vss_y = base - 3.6, base - 4.6
+    wire(cell, "met4", [(center(third.buses["vdd"])[0], vdd_y), (-EDGE - 2.0, vdd_y)], 0.6)
+    wire(cell, "met4", [(center(first.buses["vss"])[0], vss_y), (EDGE + 2.0, vss_y)], 0.6)
+    for device, net, track in ((first, "vss", vss_y), (second, "vdd", vdd_y),
+                               (third, "vdd", vdd_y), (fourth, "vss", vss_y)):
+        x = center(device.buses[net])[0]
+        via(cell, x, center(device.body)[1], "met1", "met3")
+        via(cell, x, center(device.buses[net])[1], "met2", "met3")
+        wire(cell, "met3", [(x, center(device.buses[net])[1]), (x, track)], 0.4)
+        via(cell, x, track, "met3", "met4")
+    via(cell, -2.2, center(left.body)[1], "met1", "met3")
+    wire(cell, "met3", [(-2.2, center(left.body)[1]), (-2.2, vss_y)], 0.4)
+    via(cell, -2.2, vss_y, "met3", "met4")
+    return {"bottom": level - 1.0, "top": max(plates[-1][3], left.buses[n][3]), "vdd": vdd_y, "vss": vss_y}
+
+
+def draw_hq_capbank(cell):
+    bits = [capbank_bit(cell, bit, bit * SLICE) for bit in range(4)]
+
+    # TRIM
+    # crossed pair: each unit's top plate goes to its own side and its bottom plate to the other
+    size = 9.9
+    bottom = bits[-1]["top"] + 4.0
+    for side, tank, other in ((-1, "tank_p", "tank_n"), (1, "tank_n", "tank_p")):
+        x0 = -1.5 - size if side < 0 else 1.5
+        unit = mim(cell, x0, bottom, size, size, plate=0.2)
+        middle = bottom + size / 2
+        box(cell, "met4", unit["top"][2] if side < 0 else unit["top"][0], middle - 1.0, side * EDGE, middle + 1.0)
+        via(cell, side * EDGE, middle, "met3", "met4", 2, 4)
+        # bottom plate leaves below the pair on the left and above it on the right
+        level = bottom - 2.2 if side < 0 else bottom + size + 2.2
+        edge = x0 + size / 2
+        wire(cell, "met3", [(edge, bottom + size / 2), (edge, level), (-side * EDGE, level)], 0.6)
+    top = bottom + size + 2.5
+
+    # TRUNKS
+    low = bits[0]["bottom"] + 4.0
+    for side, tank in ((-1, "tank_p"), (1, "tank_n")):
+        wire(cell, "met3", [(side * EDGE, low), (side * EDGE, top)], 1.0)
+        label(cell, "met3", side * EDGE, top - 0.5, tank)
+    supply = [bit["vdd"] for bit in bits] + [bit["vss"] for bit in bits]
+    wire(cell, "met4", [(-EDGE - 2.0, min(supply)), (-EDGE - 2.0, max(supply))], 1.0)
+    wire(cell, "met4", [(EDGE + 2.0, min(supply)), (EDGE + 2.0, max(supply))], 1.0)
+    label(cell, "met4", -EDGE - 2.0, bits[0]["vdd"], "vdd")
+    label(cell, "met4", EDGE + 2.0, bits[0]["vss"], "vss")
+
+
+# HQ_RANGEBANK
+
+def draw_hq_rangebank(cell):
+    # SWITCH
+    left, right = switch_pair(cell, 0, 32, 12.0, "sp", "sn", "gate")
 
     # MIM PAIRS
     unit = 22.0
     bottom = 17.0
-    for side, x0, net, lower in ((-1, -1.5 - unit, "tank_p", low), (1, 1.5, "tank_n", right.buses["sn"])):
+    for side, x0, net in ((-1, -1.5 - unit, "tank_p"), (1, 1.5, "tank_n")):
         plate = box(cell, "met3", x0 - 0.2, bottom - 0.2, x0 + unit + 0.2, bottom + 2 * unit + 1.2)
         first = mim(cell, x0, bottom, unit, unit, plate=0)
         second = mim(cell, x0, bottom + unit + 1.0, unit, unit, plate=0)
         box(cell, "met4", first["top"][0], first["top"][3], first["top"][2], second["top"][1])
         label(cell, "met4", *center(first["top"]), net)
         # plate reaches down over both buses of its half, with vias into the lower one only
-        inner = -2.0 if side < 0 else 2.0
-        outer = lower[0] + 0.4 if side < 0 else lower[2] - 0.4
-        box(cell, "met3", outer, lower[1], inner, plate[1])
-        cuts(cell, "via2", min(outer, inner) + 0.085, lower[1] + 0.085, max(outer, inner) - 0.085,
-             lower[3] - 0.085)
+        device = left if side < 0 else right
+        own = "sp" if side < 0 else "sn"
+        outer = device.buses[own][0] + 0.4 if side < 0 else device.buses[own][2] - 0.4
+        box(cell, "met3", outer, device.buses[own][1], 2.0 * side, plate[1])
+        plate_tap(cell, device, own, outer, side)
 
     # DRIVERS
     base = -9.5

@@ -82,20 +82,4 @@ xr3n s3n cb3 vss sky130_fd_pr__res_high_po w=0.35 l=22
 xct1 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 xct2 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
 
-* WIRE LOADS
-cw_tank_p tank_p vss 30f
-cw_tank_n tank_n vss 30f
-* switch nodes: wiring plus 3% of their MIMs as bottom plate
-cw_s0p s0p vss 7f
-cw_s0n s0n vss 7f
-cw_s1p s1p vss 12f
-cw_s1n s1n vss 12f
-cw_s2p s2p vss 22f
-cw_s2n s2n vss 22f
-cw_s3p s3p vss 40f
-cw_s3n s3n vss 40f
-* trim bottom plates, 3% of 0.2 pF each
-cw_trim_p tank_n vss 6f
-cw_trim_n tank_p vss 6f
-
 .ends hq_capbank
