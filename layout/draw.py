@@ -178,7 +178,8 @@ def alternate(source, drain, fingers):
     return [source if i % 2 == 0 else drain for i in range(fingers + 1)]
 
 
-def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=None, well=True):
+def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=None, well=True,
+        top_tap=None):
     """Multi-finger nfet_01v8 or pfet_01v8 with its diffusion's lower left corner at (x, y).
 
     nets names every source or drain strip from left to right, so the device has
@@ -186,7 +187,9 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
     a met2 bus for its net, stacked above the diffusion in the order given (first
     nearest). Gates join on a poly bar below the diffusion with a met1 bar, and a
     body tap row with its own met1 bar lies below that. A dummy finger at each end
-    has its gate and its outer strip on the end strip's net."""
+    has its gate and its outer strip on the end strip's net. Fingers too tall for
+    the latch-up rule (15 um from diffusion to tap) get a second tap row above the
+    diffusion, tied to the lower one by li at both ends."""
     if kind not in ("nfet", "pfet"):
         raise ValueError(kind)
     fingers = len(nets) - 1
@@ -214,7 +217,9 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
     mcon_rows = count(width - 0.12, 0.17, 0.19)
     mcon_y = snap(y + (width - (mcon_rows * 0.36 - 0.19)) / 2)
     bus_y = {}
-    level = y + width + 0.4
+    if top_tap is None:
+        top_tap = width > 13.5
+    level = y + width + (1.21 if top_tap else 0.4)
     strip_li = []
     for net in order:
         bus_y[net] = (level, level + bus)
@@ -288,10 +293,23 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
         npc_right = max(npc_right, pad_x + 0.27)
     box(cell, "npc", npc_left, contact_bottom - 0.1, npc_right, contact_bottom + 0.27)
 
+    # UPPER TAPS
+    upper = y + width
+    if top_tap:
+        upper = y + width + 0.81
+        box(cell, "tap", x, upper - TAP, tap_right, upper)
+        box(cell, tap_implant, x - 0.125, upper - TAP - 0.125, tap_right + 0.125, upper + 0.125)
+        cuts(cell, "licon", x + 0.12, upper - TAP + 0.12, tap_right - 0.12, upper - 0.12)
+        box(cell, "li", x - 0.45, upper - TAP + 0.12, tap_right + 0.45, upper - 0.12)
+        box(cell, "li", x - 0.45, tap_li[1], x + 0.04, tap_li[3])
+        box(cell, "li", tap_right - 0.04, tap_li[1], tap_right + 0.45, tap_li[3])
+        box(cell, "li", x - 0.45, tap_li[1], x - 0.28, upper - 0.12)
+        box(cell, "li", tap_right + 0.28, tap_li[1], tap_right + 0.45, upper - 0.12)
+
     # WELL
     if kind == "pfet" and well:
-        box(cell, "nwell", x - 0.18, tap_bottom - 0.18, max(right, tap_right) + 0.18, y + width + 0.18)
-    device.extent = (x, tap_bottom, max(right, tap_right), y + width)
+        box(cell, "nwell", x - 0.18, tap_bottom - 0.18, max(right, tap_right) + 0.18, max(upper, y + width) + 0.18)
+    device.extent = (x - 0.45 * top_tap, tap_bottom, max(right, tap_right) + 0.45 * top_tap, upper)
     return device
 
 
