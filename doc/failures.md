@@ -29,3 +29,17 @@ Each note gives what failed, why, and what was changed. They are in the order th
 
 - **Equal time stamps in waveform files.** ngspice takes steps under 1 fs near edges, and wrdata's default 8 digits printed two rows with the same time, which the measurement code refuses. The decks set numdgt to 12 before wrdata.
 - **.save hid the noise results.** A .save card restricts every analysis, so the .noise run that sizes the start-up noise saved nothing. The save list is now given in .control after the noise runs.
+
+## Layout
+
+- **Dummies kept by LVS.** The first dummy fingers had their gates on the body net. LVS drops a dummy only when its gate, source and drain share one net, so the range bank showed two extra nFETs. Each dummy gate is now tied through a pad on its outer side to its own outer strip.
+- **Gate contacts near p+ diffusion.** With the gate bar 0.14 um under the diffusion, a pFET's poly contacts sat 0.22 um from the p+ diffusion against 0.235 um (licon.9 with psdm.5a). The bar now sits 0.16 um below.
+- **li notches at the dummy contacts.** A short li link from the dummy pad into the outer strip gave li width and spacing errors. The link now runs under the outer strip's own li column.
+- **Small via pads.** A single via's met3 and met4 pads were under the 0.24 um2 minimum area. Via pads on those layers are now at least 0.49 um square.
+- **Dummy gate floating at long gates.** On a test cell with l = 0.5 um the dummy's contact pad missed its outer strip. The pad now starts at the dummy's outer edge for every gate length.
+- **Latch-up distance on tall fingers.** The VCO pair's 15 um fingers end 15.8 um from the tap row below them, over Magic's 15 um (LU.2, LU.3). Fingers over 13.5 um now get a second tap row above the diffusion.
+
+Extraction of the two banks also moved the tank, with no row failing yet:
+
+- The interleaved source and drain straps of a bank switch couple its two switch nodes (154 fF in the range bank, 78 fF in bank bit 3), and Magic counts every capm edge as 0.2 fF/um between the plates where the kit's model already holds 0.03 fF/um (85 fF per side in the range bank). The range bank's off capacitance per side rose from 0.30 to 0.60 pF and its step fell from 1.66 to 1.45 pF. The capacitor bank's code-0 capacitance rose from 1.11 to 1.54 pF and its step fell from 126 to 110 fF (benches capbank and rangebank at tt, schematic without wire loads against extraction, commit f33c400).
+- The tuning bench at tt put the band centres on codes 4 (range 0) and 2 (range 1), against codes 7 and 7 with the former wire loads (signoff sim of the tuning bench, commits cc63340 and ac3d790). The margins stay positive at every corner, at 45.4 MHz (range 0) and 71.3 MHz (range 1) at worst, at ff_hot. The trim MIM and the range step are left as drawn until the other leaves are extracted, since their wiring moves the centre too.
