@@ -67,9 +67,9 @@ def snap(value):
 
 
 def box(cell, layer, x0, y0, x1, y1):
-    """Rectangle on a drawing layer, corners in um in any order."""
-    left, right = sorted((x0, x1))
-    bottom, top = sorted((y0, y1))
+    """Rectangle on a drawing layer, corners in um in any order, on the 5 nm grid."""
+    left, right = sorted((snap(x0), snap(x1)))
+    bottom, top = sorted((snap(y0), snap(y1)))
     shape = db.Box(nm(left), nm(bottom), nm(right), nm(top))
     cell.shapes(LAYOUT.layer(*LAYERS[layer])).insert(shape)
     return (left, bottom, right, top)
@@ -126,6 +126,7 @@ def stack(cell, x0, y0, x1, y1, bottom, top):
 
 def via(cell, x, y, bottom, top, columns=1, rows=1):
     """Smallest via stack with an array of cuts, centred on a point."""
+    x, y = snap(x), snap(y)
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     width = height = 0
     for lower, upper in zip(levels, levels[1:]):
@@ -179,7 +180,7 @@ def alternate(source, drain, fingers):
 
 
 def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=None, well=True,
-        top_tap=None):
+        top_tap=None, labels=False):
     """Multi-finger nfet_01v8 or pfet_01v8 with its diffusion's lower left corner at (x, y).
 
     nets names every source or drain strip from left to right, so the device has
@@ -189,7 +190,9 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
     body tap row with its own met1 bar lies below that. A dummy finger at each end
     has its gate and its outer strip on the end strip's net. Fingers too tall for
     the latch-up rule (15 um from diffusion to tap) get a second tap row above the
-    diffusion, tied to the lower one by li at both ends."""
+    diffusion, tied to the lower one by li at both ends. With labels, the buses,
+    gate bar and body bar carry their nets' names, which benches need to probe
+    inner nets of an extracted cell under a layout fault."""
     if kind not in ("nfet", "pfet"):
         raise ValueError(kind)
     fingers = len(nets) - 1
@@ -310,6 +313,12 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
     if kind == "pfet" and well:
         box(cell, "nwell", x - 0.18, tap_bottom - 0.18, max(right, tap_right) + 0.18, max(upper, y + width) + 0.18)
     device.extent = (x - 0.45 * top_tap, tap_bottom, max(right, tap_right) + 0.45 * top_tap, upper)
+
+    if labels:
+        for net, rect in device.buses.items():
+            label(cell, "met2", *center(rect), net)
+        label(cell, "met1", *center(device.gate), gate)
+        label(cell, "met1", *center(device.body), body)
     return device
 
 
@@ -399,9 +408,9 @@ def switch_pair(cell, y, fingers, finger_w, p, n, gate):
     strips = len(left_nets) + 2
     span = strips * SD + (strips - 1) * 0.15
     left = mos(cell, -1.5 - span, y, "nfet", fingers * finger_w, 0.15, left_nets, gate, "vss",
-               dummy=True, bus=1.0, order=[p, n])
+               dummy=True, bus=1.0, order=[p, n], labels=True)
     right = mos(cell, 1.5, y, "nfet", fingers * finger_w, 0.15, right_nets, gate, "vss",
-                dummy=True, bus=1.0, order=[n, p])
+                dummy=True, bus=1.0, order=[n, p], labels=True)
     box(cell, "met1", left.gate[2], left.gate[1], right.gate[0], left.gate[3])
     box(cell, "met1", left.body[2], left.body[1], right.body[0], left.body[3])
 
