@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: sim check venv test layout signoff clean
 
-sim: venv
+sim: venv layout
 	signoff sim signoff/hunter_quad.toml top --corner tt --at range=0
 	signoff sim signoff/hunter_quad.toml top --corner tt --at range=1
 
@@ -22,7 +22,7 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-# every drawn leaf into build/layout; klayout.db comes with the PDK's Python
+# every drawn leaf into build/layout; klayout.db is in PYTHON_EXE, not in the venv
 layout:
 	$(PYTHON_EXE) layout/draw.py build/layout
 
