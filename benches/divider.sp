@@ -11,8 +11,8 @@ vrange range_src 0 0
 rrange range_src range 1k
 
 * REFERENCE CURRENT
-iref 0 ibias 100u
-rref 0 ibias 1meg
+.include reference.spice
+xref vdd 0 ibias bench_reference
 
 * TANK DRIVE
 * 0.3 V peak per side about 0 V, behind 100 ohm per side
@@ -26,7 +26,7 @@ rtn tank_n_src tank_n 100
 ikick 0 i_p pulse(0 20u 12n 50p 50p 100p 1)
 
 * DEVICE UNDER TEST
-xbias vdd 0 en range ibias pbias nbias vclk hq_bias
+xbias vdd 0 en range vdd vdd vdd vdd ibias pbias nbias vclk hq_bias
 xcoupler 0 vclk tank_p tank_n clk_p clk_n hq_coupler
 xdivider vdd 0 clk_p clk_n i_p i_n q_p q_n hq_divider
 

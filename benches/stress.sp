@@ -1,8 +1,5 @@
-hq stress: device voltages at code 0 and the top of vctrl
+hq stress: tank peaks and device voltages over range, code and vctrl
 .include tank_rig.spice
-
-.param code=0
-.param vc=1.5
 
 .save v(vdd) v(tank_p) v(tank_n) v(vctrl) v(xcore.cs)
 + v(xbank.s0p) v(xbank.s0n) v(xbank.s1p) v(xbank.s1n) v(xbank.s2p) v(xbank.s2n) v(xbank.s3p) v(xbank.s3n)
@@ -12,7 +9,18 @@ hq stress: device voltages at code 0 and the top of vctrl
 * only the settled window from 6 ns is kept
 tran 5p 14n 6n 5p
 
-* TANK AMPLITUDE
+* TANK PEAKS AND AMPLITUDE
+* The tank is not symmetric about ground, so the peaks are bounded apart from the amplitude.
+let peak_pos_mv = 1000 * vecmax(v(tank_p))
+let peak = 1000 * vecmax(v(tank_n))
+if peak > peak_pos_mv
+  let peak_pos_mv = peak
+end
+let peak_neg_mv = -1000 * vecmin(v(tank_p))
+let peak = -1000 * vecmin(v(tank_n))
+if peak > peak_neg_mv
+  let peak_neg_mv = peak
+end
 let tank_p_mv = 500 * (vecmax(v(tank_p)) - vecmin(v(tank_p)))
 let tank_n_mv = 500 * (vecmax(v(tank_n)) - vecmin(v(tank_n)))
 let tank_mv = tank_p_mv
@@ -61,6 +69,8 @@ foreach node tank_p tank_n
   end
 end
 
+echo peak_pos_mv = $&peak_pos_mv
+echo peak_neg_mv = $&peak_neg_mv
 echo tank_mv = $&tank_mv
 echo switch_v = $&switch_v
 echo varactor_v = $&varactor_v

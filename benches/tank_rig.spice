@@ -35,11 +35,11 @@ rctrl vctrl_src vctrl 10k
 cfilt vctrl 0 20p
 
 * REFERENCE CURRENT
-ib 0 ibias 100u
-rb 0 ibias 1meg
+.include reference.spice
+xref vdd 0 ibias bench_reference
 
 * OSCILLATOR AND TANK
-xbias vdd 0 en range ibias pbias nbias vclk hq_bias
+xbias vdd 0 en range code0 code1 code2 code3 ibias pbias nbias vclk hq_bias
 xcore vdd 0 pbias tank_p tank_n hq_vco_core
 xvaractor vdd tank_p tank_n vctrl hq_varactor
 xbank vdd 0 tank_p tank_n code0 code1 code2 code3 hq_capbank

@@ -23,10 +23,9 @@ rctrl vctrl_src vctrl 10k
 cctrl vctrl 0 20p
 
 * REFERENCE CURRENT
-* drawn from vdd so that the supply current includes it
-iref vdd ibias 100u
-rref vdd ibias 1meg
-cref ibias 0 0.5p
+.include reference.spice
+* a pFET mirror from vdd, whose own 100 uA leg the supply current includes
+xref vdd 0 ibias bench_reference
 
 * TANK
 xl tank_p tank_n 0 hq_inductor fq={2.1e9+0.4e9*range}

@@ -1,4 +1,4 @@
-.subckt hq_bias vdd vss en range ibias pbias nbias vclk
+.subckt hq_bias vdd vss en range code0 code1 code2 code3 ibias pbias nbias vclk
 
 * CONTROL INVERTERS
 xmenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
@@ -21,13 +21,23 @@ xmsw sdio en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.90 as=4.35 pd
 * wide pass gate, because at ss_cold both halves see under 0.9 V of drive
 xmpgn ibias en nbias vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.80 as=8.70 pd=1.16 ps=21.74
 xmpgp ibias enb nbias vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.80 as=8.70 pd=1.16 ps=21.74
-xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* strong enough to empty the buffer tail gates within a few ns of en falling
+xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * VCO TAIL REFERENCE
-* 240 uA always and 40 uA more in range 0: tails of 8.4 mA and 7.2 mA
-xmta pref nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=1.16 ps=13.74
-xmtb prb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=0.58 ps=5.16
+* The reference rises with the bank code, so the tank amplitude holds as the inductor's Rp falls with frequency.
+* nbias legs at 10 uA per um: 126 uA always, 35 uA more in range 0, 6 uA per code step
+xmta pref nbias vss vss sky130_fd_pr__nfet_01v8 w=13.1 l=1 nf=2 ad=1.90 as=3.80 pd=0.58 ps=14.26
+xmtb prb nbias vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=1 nf=2 ad=0.52 as=1.04 pd=0.58 ps=4.76
 xmtbs pref r0en prb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+xmc0 pc0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.18 ps=1.18
+xmc0s pref code0 pc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmc1 pc1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 nf=2 ad=0.17 as=0.35 pd=0.58 ps=2.36
+xmc1s pref code1 pc1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+xmc2 pc2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 nf=4 ad=0.35 as=0.52 pd=1.16 ps=2.94
+xmc2s pref code2 pc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xmc3 pc3 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=8 ad=0.70 as=0.87 pd=2.32 ps=4.10
+xmc3s pref code3 pc3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * pFET diode: the VCO tail is 30 of these at the same length
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.80 as=8.70 pd=1.16 ps=21.74
 xmpoff pref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
@@ -36,7 +46,8 @@ xmpoff pref en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.5
 * 2 kohm against the 2.5 pF tail gate: tau 5 ns
 xrf pref pbias vss sky130_fd_pr__res_high_po w=0.35 l=2
 xcf pbias vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xmpoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+* 4 um lifts the 2.5 pF tail gate to vdd in a few ns, so the tail stops soon after en falls
+xmpoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
 * CLOCK DEVICE REPLICA
 * 324 um / 0.15 um at 384 uA sets vclk well below the latch's mean current density,
@@ -47,6 +58,10 @@ xmrp pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=0
 xmrm vclk pr vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=1.16 ps=25.74
 xmrep vclk vclk vss vss sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=24 ad=46.98 as=50.89 pd=6.96 ps=34.54
 xmvoff vclk enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
+
+* OFF STATE
+* the replica's pFET gate would otherwise float a threshold below vdd and leak into vclk
+xmproff pr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * WIRE LOADS
 cw_nbias nbias vss 20f

@@ -2,7 +2,7 @@
 + out0_p out0_n out90_p out90_n out180_p out180_n out270_p out270_n
 
 * BIAS
-xbias vdd vss en range ibias pbias nbias vclk hq_bias
+xbias vdd vss en range code0 code1 code2 code3 ibias pbias nbias vclk hq_bias
 
 * OSCILLATOR AND TANK
 xcore vdd vss pbias tank_p tank_n hq_vco_core
