@@ -6,8 +6,8 @@ hq stress: tank peaks and device voltages over range, code and vctrl
 + v(xbank.g0) v(xbank.g1) v(xbank.g2) v(xbank.g3) v(xrange.sp) v(xrange.sn) v(xrange.gate)
 
 .control
-* only the settled window from 6 ns is kept
-tran 5p 14n 6n 5p
+* The amplitude overshoots after the kick and takes about 20 ns to settle at ss_cold.
+tran 5p 28n 20n 5p
 
 * TANK PEAKS AND AMPLITUDE
 * The tank is not symmetric about ground, so the peaks are bounded apart from the amplitude.

@@ -6,6 +6,7 @@
 .include ../spice/hq_coupler.spice
 .include ../spice/hq_divider.spice
 .include ../spice/hq_latch.spice
+.include ../spice/hq_buffer.spice
 .include ../spice/hq_inductor.spice
 
 .param range=0
@@ -52,6 +53,21 @@ cw_bus_n tank_n 0 60f
 * DIVIDER LOAD
 xcoupler 0 vclk tank_p tank_n clk_p clk_n hq_coupler
 xdivider vdd 0 clk_p clk_n i_p i_n q_p q_n hq_divider
+
+* OUTPUT BUFFERS
+* Their running tails pull nbias down by about 10 mV at ss_cold and so set the VCO tail, so they stay in.
+xout0 vdd 0 nbias i_p i_n out0_p out0_n hq_buffer
+xout180 vdd 0 nbias i_n i_p out180_p out180_n hq_buffer
+xout90 vdd 0 nbias q_p q_n out90_p out90_n hq_buffer
+xout270 vdd 0 nbias q_n q_p out270_p out270_n hq_buffer
+cl0p out0_p 0 40f
+cl0n out0_n 0 40f
+cl90p out90_p 0 40f
+cl90n out90_n 0 40f
+cl180p out180_p 0 40f
+cl180n out180_n 0 40f
+cl270p out270_p 0 40f
+cl270n out270_n 0 40f
 
 * START-UP KICKS
 ikick tank_n tank_p pulse(0 2m 0.2n 20p 20p 100p 1)
