@@ -28,6 +28,12 @@ if tank_n_mv < tank_p_mv
   let tank_mv = tank_n_mv
 end
 
+* FREQUENCY
+* printed so that a sweep of the code can show the frequency falling at every step
+meas tran ta when v(tank_p)=v(tank_n) rise=1
+meas tran tb when v(tank_p)=v(tank_n) rise=9
+let freq_mhz = 8e-6 / (tb - ta)
+
 * OFF SWITCHES
 * a switch counts as off when its gate sits in the lower half of the supply
 let half = 0.5 * mean(v(vdd))
@@ -75,5 +81,6 @@ echo tank_mv = $&tank_mv
 echo switch_v = $&switch_v
 echo varactor_v = $&varactor_v
 echo pair_v = $&pair_v
+echo freq_mhz = $&freq_mhz
 .endc
 .end
