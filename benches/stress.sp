@@ -30,8 +30,8 @@ end
 
 * FREQUENCY
 * printed so that a sweep of the code can show the frequency falling at every step
-meas tran ta when v(tank_p)=v(tank_n) rise=1
-meas tran tb when v(tank_p)=v(tank_n) rise=9
+meas tran ta when v(tank_p)=v(tank_n) rise=1 > /dev/null
+meas tran tb when v(tank_p)=v(tank_n) rise=9 > /dev/null
 let freq_mhz = 8e-6 / (tb - ta)
 
 * OFF SWITCHES
