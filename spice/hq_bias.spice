@@ -26,10 +26,11 @@ xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.
 
 * VCO TAIL REFERENCE
 * The reference rises with the bank code, so the tank amplitude holds as the inductor's Rp falls with frequency.
-* nbias legs at 10 uA per um: 126 uA always, 35 uA more in range 0, 6 uA per code step
+* nbias legs at about 10 uA per um: 140 uA always, 29 uA more in range 0, 6 uA per code step
 xmta pref nbias vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=4.06 pd=0.58 ps=15.16
 xmtb prb nbias vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=1 nf=2 ad=0.42 as=0.84 pd=0.58 ps=4.06
 xmtbs pref r0en prb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+* each code switch sits at its leg's drain and drops a few mV at most
 xmc0 pc0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 ad=0.17 as=0.17 pd=1.18 ps=1.18
 xmc0s pref code0 pc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 xmc1 pc1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 nf=2 ad=0.17 as=0.35 pd=0.58 ps=2.36

@@ -9,6 +9,8 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Replica mirror starved at ss_cold.** The vclk replica's pFET mirror at 0.5 um left its nFET sink with 0.27 V at ss_cold. It was shortened to 0.25 um.
 - **Slow pbias.** The 20 kohm pbias filter against the 2.5 pF tail gate gave a 55 ns time constant, and start-up took 131 ns against the 100 ns limit. The filter resistor is now 2 kohm (tau 5 ns), and start-up is 24 to 37 ns.
 - **Power over 36 mW at typical.** The tail-less latches draw more than their bias current once the tank swings fully (4.9 mA for the pair of latches at 0.5 V per side, against 2.5 mA budgeted), and the whole circuit took 37.1 mW in range 0. The clock replica density was lowered (xmrep from 108 um to 324 um at the same current), the range 0 tail was reduced from 9.0 to 8.4 mA, and the buffer tails from 80 um to 72 um. Power is now 33.6 mW in range 0.
+- **Tail fixed per range overdrove the tank at low codes.** With the tail switched by range alone, the tank reached 597 to 678 mV per side at code 0 and vctrl 1.5 V, with 2.53 V on an off range switch and 2.16 V on the varactor oxide, because the inductor's Rp rises with frequency. hq_bias now takes code0 to code3 and feeds the tail reference from binary-weighted nbias legs (0.6, 1.2, 2.4 and 4.8 um at 1 um) switched by the code bits, on top of a fixed leg and the range 0 leg. At tt the tail is 5.4 and 7.6 mA at codes 0 and 15 in range 0, and 4.6 and 6.8 mA in range 1, so the code-15 tail came down from 8.4 and 7.2 mA (tail currents from a copy of the stress deck at commit c13d0a4 with an ammeter in the tail, vctrl 0.9 V).
+- **Tail legs balanced between ss_cold and ff_hot.** The least amplitude falls at ss_cold and the highest positive peak at ff_hot, both at codes 14 and 15, and the corner spread of the tail (5.6 against 8.9 mA at code 15) leaves only a few percent between the 300 mV and 550 mV bounds. Three settings were tried. A 126 uA fixed leg and a 35 uA range leg met every stress row on the rig of that time (303 mV least, 524 mV peak), and 131 uA and 36 uA gave 314 mV and 535 mV there, but the whole circuit at ss_cold, range 1, gave 292 mV (row tank_amplitude) because the rig was wrong (see the tank rig note under VCO and tank). With the rig mended, 140 uA and 29 uA give 308 mV in the whole circuit and a 537 mV peak on the rig (signoff sim of the top and stress benches, commit c13d0a4).
 
 ## VCO and tank
 
@@ -16,6 +18,8 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Range step too large.** The first range bank added 2.0 pF per side against the 1.7 pF needed. Its MIMs were shrunk from 24 um to 22 um squares.
 - **Frequency drift from varactor charge pumping.** With vctrl behind 10 kohm alone, the varactors pumped charge and the frequency drifted 0.3% in 15 ns. The benches now hold vctrl with a 20 pF loop-filter capacitor behind the 10 kohm.
 - **Range 1 the weakest tank.** With the range 1 tail at two thirds of range 0, range 1 at code 15 and ss_cold gave 280 mV per side, under the 300 mV row. The range 1 tail is now 0.86 of range 0 (7.2 mA against 8.4 mA), which gives 367 mV.
+- **Tank rig without the output buffers.** The tank rig behind the stress and tuning benches left out the four buffers. Their running tails pull nbias about 10 mV lower at ss_cold, which lowered the VCO tail in the whole circuit by 10% (4.9 against 5.5 mA at code 15, range 1). The rig now carries the buffers and their 40 fF loads.
+- **Stress window before the amplitude settled.** After the start-up kick the amplitude overshoots and decays for about 20 ns at ss_cold, so the 6 to 14 ns window read 2.5% high. The stress bench now measures from 20 to 28 ns.
 
 ## Divider and buffers
 
