@@ -22,26 +22,32 @@ def frequency(band, code, point):
     return measure.frequency(time, tank_p - tank_n)
 
 
+def deck_codes():
+    """Best code of each band as the deck's code walk printed it, since near a tie
+    the walk and a ranking of the waveforms can pick neighbouring codes."""
+    log = RUN / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"{log}: no such file")
+    codes = {}
+    for line in log.read_text().splitlines():
+        if match := re.fullmatch(r"\s*(low|high)_code = (\d+)\s*", line):
+            codes[match.group(1)] = int(match.group(2))
+    return codes
+
+
 failed = False
+codes_walked = deck_codes()
 for band, centre in CENTRES_HZ.items():
-    # CANDIDATE CODES
-    codes = sorted(
-        int(match.group(1))
-        for path in RUN.glob(f"tuning_{band}_*_up.txt")
-        if (match := re.fullmatch(rf"tuning_{band}_(\d+)_up\.txt", path.name))
-    )
-    if not codes:
-        print(f"{band}: no waveforms of the code walk in {RUN}")
+    if band not in codes_walked:
+        print(f"{band}: the deck printed no best code")
         failed = True
         continue
+    best = codes_walked[band]
 
-    margins = {}
-    for code in codes:
-        f_up = frequency(band, code, "up")
-        f_down = frequency(band, code, "down")
-        margins[code] = (min(f_up - centre, centre - f_down), f_up, f_down)
-    best = max(codes, key=lambda code: margins[code][0])
-    margin, f_up, f_down = margins[best]
+    # MARGIN AT THE DECK'S CODE
+    f_up = frequency(band, best, "up")
+    f_down = frequency(band, best, "down")
+    margin = min(f_up - centre, centre - f_down)
 
     # REACH IN BANK STEPS
     f_mid = frequency(band, best, "mid")
