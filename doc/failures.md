@@ -33,6 +33,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 
 - **Equal time stamps in waveform files.** ngspice takes steps under 1 fs near edges, and wrdata's default 8 digits printed two rows with the same time, which the measurement code refuses. The decks set numdgt to 12 before wrdata.
 - **.save hid the noise results.** A .save card restricts every analysis, so the .noise run that sizes the start-up noise saved nothing. The save list is now given in .control after the noise runs.
+- **Tuning post step on another code than the deck.** Near a tie (codes 10 and 11 at ff_hot, 39.81 and 39.66 MHz of margin) the deck's code walk and the post step's ranking of the waveforms picked neighbouring codes, and the post step then asked for a waveform at vctrl 0.9 V that the deck never wrote, so the four tuning rows went unmeasured at ff_hot. The post step now takes the code that the deck printed and measures the margin and reach there.
 
 ## Layout
 
@@ -48,4 +49,3 @@ Extraction of the two banks also moved the tank, with no row failing yet:
 - The interleaved source and drain straps of a bank switch couple its two switch nodes (154 fF in the range bank, 78 fF in bank bit 3), and Magic counts every capm edge as 0.2 fF/um between the plates where the kit's model already holds 0.03 fF/um (85 fF per side in the range bank). The range bank's off capacitance per side rose from 0.30 to 0.60 pF and its step fell from 1.66 to 1.45 pF. The capacitor bank's code-0 capacitance rose from 1.11 to 1.54 pF and its step fell from 126 to 110 fF (benches capbank and rangebank at tt, schematic without wire loads against extraction, commit f33c400).
 - The tuning bench at tt put the band centres on codes 4 (range 0) and 2 (range 1), against codes 7 and 7 with the former wire loads (signoff sim of the tuning bench, commits cc63340 and ac3d790). The margins stay positive at every corner, at 45.4 MHz (range 0) and 71.3 MHz (range 1) at worst, at ff_hot. The trim MIM and the range step are left as drawn until the other leaves are extracted, since their wiring moves the centre too.
 - The off switch's drain-to-gate peak on the stress bench fell from 2.53 V to 2.42 V at ff_hot (2.25 V at tt, 2.09 V at ss_cold), under the 2.45 V row, because the extracted switch nodes carry more capacitance and so take a smaller share of the tank swing (signoff sim of the stress bench at each corner, commit 47be521). The row left the pending list.
-- **Tuning post step on another code than the deck.** Near a tie (codes 10 and 11 at ff_hot, 39.81 and 39.66 MHz of margin) the deck's code walk and the post step's ranking of the waveforms picked neighbouring codes, and the post step then asked for a waveform at vctrl 0.9 V that the deck never wrote, so the four tuning rows went unmeasured at ff_hot. The post step now takes the code that the deck printed and measures the margin and reach there.
