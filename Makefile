@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim check venv test layout signoff clean
+.PHONY: sim check venv test layout signoff crossings mismatch clean
 
 sim: venv layout
 	signoff sim signoff/hunter_quad.toml top --corner tt --at range=0
@@ -31,6 +31,24 @@ signoff: venv layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
+
+# OUTSIDE CI
+# every configuration's benches at the crossings of signoff/crossings/corners.toml, misses recorded
+# in build/crossings/NAME/spec/values.csv; mismatch rows are left to make mismatch
+CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,tt_passives_high,tt_passives_low,ff_hot_passives_high
+
+crossings: venv layout
+	@mkdir -p build/crossings; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  printf 'include = ["%s", "signoff/crossings/corners.toml"]\nname = "%s_crossings"\n' $$config $$name > build/crossings/$$name.toml; \
+	  benches=$$($(PYTHON) -c "import tomllib, sys; print(' '.join(b['name'] for b in tomllib.load(open(sys.argv[1], 'rb'))['bench']))" $$config); \
+	  signoff sim build/crossings/$$name.toml $$benches --corner $(CROSSINGS) --samples 0 --out build/crossings/$$name || status=1; \
+	done; exit $$status
+
+# 200 mismatch samples of the iq bench at both input frequencies
+mismatch: venv layout
+	signoff sim signoff/hunter_quad.toml iq --corner tt --samples 200 --out build/mismatch
 
 clean:
 	rm -rf build
