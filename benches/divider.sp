@@ -2,6 +2,7 @@ hq_divider and four loaded buffers driven through the tank impedance
 .include ../spice/hq_divider.spice
 
 .param fin=2.35e9
+.param drive=0.3
 
 * SUPPLY AND CONTROLS
 vsup vdd 0 {vdd}
@@ -15,9 +16,9 @@ iref 0 ibias 100u
 rref 0 ibias 1meg
 
 * TANK DRIVE
-* 0.3 V peak per side about 0 V, behind 100 ohm per side
-vtp tank_p_src 0 sin(0 0.3 {fin})
-vtn tank_n_src 0 sin(0 -0.3 {fin})
+* peak per side about 0 V, open circuit, behind 100 ohm per side
+vtp tank_p_src 0 sin(0 {drive} {fin})
+vtn tank_n_src 0 sin(0 {-drive} {fin})
 rtp tank_p_src tank_p 100
 rtn tank_n_src tank_n 100
 

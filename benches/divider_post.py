@@ -6,14 +6,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from hunter_quad import measure
 
 RATIO = 2.0
+MIN_SWING_V = 0.4
 
 time, (tank, out0, out90, out180, out270, clk_p, clk_n) = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "divider.txt")
 outputs = [out0, out90, out180, out270]
 
 # DIVISION RATIO
-input_hz = measure.frequency(time, tank)
-ratios = [input_hz / measure.frequency(time, output) for output in outputs]
-print(f"ratio = {max(ratios, key=lambda ratio: abs(ratio - RATIO)):.5f}")
+# Latches held at their symmetric point still show crossings from numerical
+# ripple, so no ratio is printed unless every output swings.
+if measure.all_swing(time, outputs, MIN_SWING_V):
+    input_hz = measure.frequency(time, tank)
+    ratios = [input_hz / measure.frequency(time, output) for output in outputs]
+    print(f"ratio = {max(ratios, key=lambda ratio: abs(ratio - RATIO)):.5f}")
+else:
+    print(f"no ratio: an output swings less than {1000 * MIN_SWING_V:.0f} mVpp")
 
 # AMPLITUDES
 clock_mv = 1000 * min(measure.swing(time, side) for side in (clk_p, clk_n)) / 2

@@ -10,6 +10,7 @@ from hunter_quad import measure
 EN_EDGE_S = 1.05e-9
 WINDOW_S = 20e-9
 RATIO = 2.0
+MIN_SWING_V = 0.4
 
 time, (tank, out0, out90, out180, out270, tank_p, tank_n) = measure.read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "top.txt")
 outputs = [out0, out90, out180, out270]
@@ -26,9 +27,14 @@ window = time >= max(start, time[-1] - WINDOW_S)
 t = time[window]
 
 # PERIOD RATIO
-tank_hz = measure.frequency(t, tank[window])
-ratios = [tank_hz / measure.frequency(t, out[window]) for out in outputs]
-print(f"ratio = {max(ratios, key=lambda ratio: abs(ratio - RATIO)):.5f}")
+# ripple on stopped latches still crosses, so a ratio needs every output swinging
+swinging = measure.all_swing(t, [out[window] for out in outputs], MIN_SWING_V)
+if swinging:
+    tank_hz = measure.frequency(t, tank[window])
+    ratios = [tank_hz / measure.frequency(t, out[window]) for out in outputs]
+    print(f"ratio = {max(ratios, key=lambda ratio: abs(ratio - RATIO)):.5f}")
+else:
+    print(f"no ratio or phase: an output swings less than {1000 * MIN_SWING_V:.0f} mVpp")
 
 # AMPLITUDES
 print(f"tank_mv = {1000 * min(measure.swing(t, side[window]) for side in (tank_p, tank_n)) / 2:.1f}")
@@ -44,7 +50,7 @@ if range_gate[window].max() < 0.5:
 print(f"stress_v = {max(stress):.3f}")
 
 # PHASES
-if settled:
+if settled and swinging:
     steps = [measure.phase_lag(t, first[window], second[window]) for first, second in zip(outputs, outputs[1:] + outputs[:1])]
     print(f"iq_deg = {steps[0]:.3f}")
     print(f"step_lo_deg = {min(steps):.3f}")

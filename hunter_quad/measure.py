@@ -9,7 +9,7 @@ MIN_CROSSINGS = 4  # three whole periods
 
 # INPUT CHECKS
 
-def _as_record(time, *signals):
+def _as_record(time, *signals, allow_flat=False):
     time = np.asarray(time, dtype=float)
     signals = [np.asarray(signal, dtype=float) for signal in signals]
     if time.ndim != 1 or time.size < 2:
@@ -20,9 +20,10 @@ def _as_record(time, *signals):
     for vector in (time, *signals):
         if not np.all(np.isfinite(vector)):
             raise ValueError("record holds NaN or inf")
-    for signal in signals:
-        if np.ptp(signal) == 0.0:
-            raise ValueError("signal is flat")
+    if not allow_flat:
+        for signal in signals:
+            if np.ptp(signal) == 0.0:
+                raise ValueError("signal is flat")
     if np.any(np.diff(time) <= 0.0):
         raise ValueError("time does not strictly increase")
     return time, signals
@@ -94,6 +95,28 @@ def swing(time, signal):
     crossings = _crossings(time, signal)
     window = signal[(time >= crossings[0]) & (time <= crossings[-1])]
     return float(window.max() - window.min())
+
+
+def all_swing(time, signals, min_swing):
+    if not signals:
+        raise ValueError("no signals")
+    if not np.isfinite(min_swing) or min_swing <= 0.0:
+        raise ValueError("min_swing must be positive")
+    time, signals = _as_record(time, *signals, allow_flat=True)
+
+    # A stopped output has no whole period, or only ripple between its
+    # crossings: both count as not swinging, not as a broken record.
+    for signal in signals:
+        if np.ptp(signal) < min_swing:
+            return False
+        try:
+            crossings = _crossings(time, signal)
+        except ValueError:
+            return False
+        window = signal[(time >= crossings[0]) & (time <= crossings[-1])]
+        if np.ptp(window) < min_swing:
+            return False
+    return True
 
 
 def phase_lag(time, i_signal, q_signal):

@@ -1,4 +1,4 @@
-# Files in tests/cases: good.txt is a valid record, every other file there is a garbled one.
+# Files in tests/cases: good.txt and dead_divider.txt are valid records, every other file there is a garbled one.
 
 from pathlib import Path
 
@@ -165,6 +165,75 @@ def test_swing_ignores_partial_periods(time):
     signal[before] *= 3.0
     signal[after] *= 2.0
     assert measure.swing(time, signal) == pytest.approx(0.6, rel=5e-3)
+
+
+# SWING CHECK
+
+def test_all_swing_known_answer(time):
+    # 0.5 Vpp against levels either side, so a halved or doubled swing shows
+    outputs = [sine(time, F_OUT_HZ, lag_deg, amplitude=0.25, offset=1.2) for lag_deg in (0.0, 90.0)]
+    assert measure.all_swing(time, outputs, 0.4)
+    assert measure.all_swing(time, outputs, 0.49)
+    assert not measure.all_swing(time, outputs, 0.51)
+    assert not measure.all_swing(time, outputs, 1.0)
+
+
+def test_all_swing_refuses_ripple(time):
+    # a latch held at its symmetric point: 0.1 mVpp of ripple still crosses its mid level every period
+    ripple = sine(time, F_TANK_HZ, amplitude=50e-6, offset=1.4)
+    assert measure.frequency(time, ripple) == pytest.approx(F_TANK_HZ, rel=1e-3)
+    assert not measure.all_swing(time, [ripple], 0.4)
+
+
+@pytest.mark.parametrize("dead_first", [True, False])
+def test_all_swing_one_dead_output_in_either_order(time, dead_first):
+    good = sine(time, F_OUT_HZ, amplitude=0.3)
+    dead = sine(time, F_OUT_HZ, amplitude=1e-4)
+    outputs = [dead, good] if dead_first else [good, dead]
+    assert not measure.all_swing(time, outputs, 0.4)
+
+
+def test_all_swing_refuses_flat_and_single_step(time):
+    flat = np.full(time.shape, 0.9)
+    step = np.where(time < 5e-9, 0.0, 1.0)
+    assert not measure.all_swing(time, [flat], 0.4)
+    assert not measure.all_swing(time, [step], 0.4)
+
+
+def test_all_swing_ignores_partial_periods(time):
+    # a large first half-period and a small steady swing: only whole periods count
+    signal = sine(time, F_OUT_HZ, lag_deg=90.0, amplitude=0.1)
+    signal[time < measure.rising_crossings(time, signal)[0]] *= 10.0
+    assert not measure.all_swing(time, [signal], 0.4)
+
+
+def test_all_swing_reads_the_dead_divider_case():
+    # divider bench at ff_hot, 2.9 GHz and 0.2 V drive, every fourth point: the
+    # outputs hold 0.3 nVpp yet their crossings give a ratio of 2.0000
+    time, signals = measure.read_wrdata(CASES / "dead_divider.txt")
+    tank, outputs = signals[0], signals[1:]
+    assert measure.frequency(time, tank) / measure.frequency(time, outputs[0]) == pytest.approx(2.0, abs=1e-4)
+    assert measure.all_swing(time, [tank], 0.3)
+    assert not measure.all_swing(time, outputs, 0.4)
+
+
+@pytest.mark.parametrize("kind", ["empty", "nan", "inf", "nan time", "short signal", "short time",
+                                  "repeated time", "reversed time", "two dimensions"])
+def test_all_swing_garbled_record_fails(kind):
+    time, signal = damaged(kind)
+    with pytest.raises(ValueError):
+        measure.all_swing(time, [signal], 0.4)
+
+
+@pytest.mark.parametrize("min_swing", [0.0, -0.4, np.nan])
+def test_all_swing_bad_level_fails(time, min_swing):
+    with pytest.raises(ValueError):
+        measure.all_swing(time, [sine(time, F_OUT_HZ)], min_swing)
+
+
+def test_all_swing_without_signals_fails(time):
+    with pytest.raises(ValueError):
+        measure.all_swing(time, [], 0.4)
 
 
 # PHASE

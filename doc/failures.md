@@ -23,6 +23,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Slow nbias.** Four buffer tails of 125 um by 1 um put about 4 pF on nbias and delayed it by 35 ns. The tails are now 0.5 um long.
 - **Slow vclk.** The 64 uA replica charged the two coupling capacitors too slowly. The replica now runs at 384 uA.
 - **Coupler too small.** With 0.12 pF of coupling, the running clock gates (about 0.13 pF per node) left only 66% of the swing at the gates. The coupler was raised to 0.7 pF per side, which passed 84% of the tank-node amplitude, and then to 1.0 pF, which passes 87 to 91%. That is still 81 to 86% of the 0.3 V open-circuit drive of the divider bench, whose 100 ohm source drops about 7% first.
+- **A stopped divider passed its ratio.** At 0.2 V drive, ff_hot and 2.9 GHz the latches stayed at their symmetric point (every output under 0.1 mVpp), and the divider bench still printed a ratio of 2.0000, because the numerical ripple on the outputs crosses its mid level once an output period. The divider, iq and whole-circuit benches now print a ratio or phase only when every output swings 400 mVpp or more (`all_swing` in hunter_quad/measure.py). The same run now prints no ratio, and the divider_range row fails on it. The drive amplitude is now the deck parameter `drive` (0.3 V by default).
 - **Latch current too high.** With vclk at the latch's mean current density, each latch drew 2.3 mA because the clock swing raises the average current. The replica density was lowered to about a quarter of that.
 
 ## Testbench
