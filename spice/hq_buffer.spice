@@ -1,9 +1,9 @@
 .subckt hq_buffer vdd vss nbias in_p in_n out_p out_n
 
 * LOADS
-* about 310 ohm, 3 um wide for matching
-xrlp vdd out_p vss sky130_fd_pr__res_high_po w=3 l=1.6
-xrln vdd out_n vss sky130_fd_pr__res_high_po w=3 l=1.6
+* about 310 ohm at the kit's 2.85 um width, since other widths extract as the generic device
+xrlp vdd out_p vss sky130_fd_pr__res_high_po w=2.85 l=1.46
+xrln vdd out_n vss sky130_fd_pr__res_high_po w=2.85 l=1.46
 
 * INPUT PAIR
 * 0.3 um long for input offset, 24 um wide to switch fully on the latch swing

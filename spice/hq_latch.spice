@@ -1,9 +1,9 @@
 .subckt hq_latch vdd vss clk_p clk_n d_p d_n q_p q_n
 
 * LOADS
-* about 480 ohm, 2 um wide for matching
-xrlp vdd q_p vss sky130_fd_pr__res_high_po w=2 l=1.7
-xrln vdd q_n vss sky130_fd_pr__res_high_po w=2 l=1.7
+* about 480 ohm at the kit's 2.85 um width, since other widths extract as the generic device
+xrlp vdd q_p vss sky130_fd_pr__res_high_po w=2.85 l=2.93
+xrln vdd q_n vss sky130_fd_pr__res_high_po w=2.85 l=2.93
 
 * TRACK PAIR
 * 20 um steers the whole 1.25 mA on the other latch's swing
