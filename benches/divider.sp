@@ -51,7 +51,8 @@ cl270n out270_n 0 40f
 + v(out180_p) v(out180_n) v(out270_p) v(out270_n)
 
 .control
-tran 2p 40n 28n 2p
+* the clock bias settles behind 3.6 kohm and 1.6 pF (tau 6 ns), so the window opens at 40 ns
+tran 2p 52n 40n 2p
 let tank = v(tank_p) - v(tank_n)
 let out0 = v(out0_p) - v(out0_n)
 let out90 = v(out90_p) - v(out90_n)

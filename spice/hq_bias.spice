@@ -39,13 +39,14 @@ xcf pbias vdd sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmpoff2 pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * CLOCK DEVICE REPLICA
-* 324 um / 0.15 um at 384 uA sets vclk well below the latch's mean current density,
-* because the full tank swing at the clock gates lifts each latch's mean current above its bias.
-* 384 uA, so vclk charges both 1 pF couplers soon after enable
+* 216 um / 0.15 um at 384 uA sets vclk below the latch's mean current density, because the
+* full tank swing at the clock gates lifts each latch's mean current above its bias. At 324 um
+* vclk sat 20 mV lower and the divider stopped at 0.225 V drive, ff_hot and 2.9 GHz.
+* 384 uA, so vclk charges both 1.5 pF couplers soon after enable
 xmrn pr nbias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.86 as=3.71 pd=0.58 ps=13.96
 xmrp pr pr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.25 nf=2 ad=2.32 as=4.64 pd=0.58 ps=17.16
 xmrm vclk pr vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.25 nf=4 ad=6.96 as=10.44 pd=1.16 ps=25.74
-xmrep vclk vclk vss vss sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=24 ad=46.98 as=50.89 pd=6.96 ps=34.54
+xmrep vclk vclk vss vss sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=16 ad=31.32 as=35.24 pd=4.64 ps=32.22
 xmvoff vclk enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * WIRE LOADS

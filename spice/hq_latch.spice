@@ -1,9 +1,10 @@
 .subckt hq_latch vdd vss clk_p clk_n d_p d_n q_p q_n
 
 * LOADS
-* about 480 ohm at the kit's 2.85 um width, since other widths extract as the generic device
-xrlp vdd q_p vss sky130_fd_pr__res_high_po w=2.85 l=2.93
-xrln vdd q_n vss sky130_fd_pr__res_high_po w=2.85 l=2.93
+* about 480 ohm at 5.73 um, the kit's widest, because the head resistance mismatches
+* with the inverse root of the width alone and dominates at 2.85 um
+xrlp vdd q_p vss sky130_fd_pr__res_high_po w=5.73 l=7.12
+xrln vdd q_n vss sky130_fd_pr__res_high_po w=5.73 l=7.12
 
 * TRACK PAIR
 * 20 um steers the whole 1.25 mA on the other latch's swing
