@@ -23,8 +23,26 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Slow nbias.** Four buffer tails of 125 um by 1 um put about 4 pF on nbias and delayed it by 35 ns. The tails are now 0.5 um long.
 - **Slow vclk.** The 64 uA replica charged the two coupling capacitors too slowly. The replica now runs at 384 uA.
 - **Coupler too small.** With 0.12 pF of coupling, the running clock gates (about 0.13 pF per node) left only 66% of the swing at the gates. The coupler was raised to 0.7 pF per side, which passed 84% of the tank-node amplitude, and then to 1.0 pF, which passes 87 to 91%. That is still 81 to 86% of the 0.3 V open-circuit drive of the divider bench, whose 100 ohm source drops about 7% first.
-- **A stopped divider passed its ratio.** At 0.2 V drive, ff_hot and 2.9 GHz the latches stayed at their symmetric point (every output under 0.1 mVpp), and the divider bench still printed a ratio of 2.0000, because the numerical ripple on the outputs crosses its mid level once an output period. The divider, iq and whole-circuit benches now print a ratio or phase only when every output swings 400 mVpp or more (`all_swing` in hunter_quad/measure.py). The same run now prints no ratio, and the divider_range row fails on it. The drive amplitude is now the deck parameter `drive` (0.3 V by default).
 - **Latch current too high.** With vclk at the latch's mean current density, each latch drew 2.3 mA because the clock swing raises the average current. The replica density was lowered to about a quarter of that.
+- **A stopped divider passed its ratio.** At 0.2 V drive, ff_hot and 2.9 GHz the latches stayed at their symmetric point (every output under 0.1 mVpp), and the divider bench still printed a ratio of 2.0000, because the numerical ripple on the outputs crosses its mid level once an output period. The divider, iq and whole-circuit benches now print a ratio or phase only when every output swings 400 mVpp or more (`all_swing` in hunter_quad/measure.py). The same run now prints no ratio (signoff sim of the divider bench at ff_hot, commit f254dc2), and a row with no figure fails. The drive amplitude is now the deck parameter `drive` (0.3 V by default).
+- **Divider stopped below the amplitude floor.** The tank may fall to 0.30 V per side, so the project's row divider_margin asks for division at 0.225 V. On commit f254dc2, ss_cold at 2.9 GHz gave a ratio of 1.969, and ff_hot at 2.9 GHz gave 353 mVpp at the outputs and no ratio. vclk sat so near threshold that the latch current followed the clock amplitude steeply (1.69 mA for both latches at tt with 0.3 V drive, 1.07 mA at 0.225 V). The replica was narrowed from 324 um to 216 um, which lifts vclk by 20 mV (0.644 V at tt) and gives 1.34 mA at 0.225 V. The divider now divides at 0.225 V from 1.8 to 2.9 GHz at every corner.
+- **I/Q spread above the 1-degree goal.** A 200-sample run at tt and 2.5 GHz gave a sigma of 0.57 deg. The poly resistor heads mismatch as 6.3% over the root of the width, which at 2 um made each latch load about 1.7% and each buffer load about 1.5%. Each try below is a 30-sample `signoff sim` of the iq bench at tt and 2.5 GHz, made while designing.
+
+  | Try | Sigma | Mean and three sigma, worst side | Kept |
+  |---|---|---|---|
+  | loads at 2.85 um, replica 216 um | 0.41 deg | 1.27 deg | yes |
+  | loads at 5.73 um | 0.34 deg | 1.05 deg | yes |
+  | buffer input pairs 24 to 36 um | 0.35 deg | 1.06 deg | no, no gain |
+  | latch pairs 20 to 40 um | 0.39 deg | 1.19 deg | no, slower latch |
+  | clock devices 45 to 90 um, replica 432 um | 0.29 deg | 0.91 deg | no, clock_share fell to 78.7% at ff_hot |
+
+  The clock devices carry most of what is left, and their gate area can only grow with the coupler. With the clock changes below, commit d6ba9e5 gives a sigma of 0.317 deg and a mean of -0.04 deg, so mean minus three sigma is -0.99 deg.
+- **Clock amplitude under 85% of the drive.** The row clock_amplitude gave 242 mV at ff_hot and 2.9 GHz against 255 mV after the coupler went from 0.7 to 1.0 pF (first attempt, above).
+  - Second attempt: the coupler from 1.0 to 1.5 pF per side gave 250.0 mV (share 91.4%). The tank node itself kept only 274 mV of the 300 mV drive, because each 1.8 kohm bias resistor appears through the coupler as about 2 kohm across the tank node and loads the 100 ohm source.
+  - Third attempt: the bias resistors from 1.8 to 3.6 kohm gave 256.0 mV at ff_hot and 2.9 GHz, and the row is met. The clock bias now settles with a time constant of about 6 ns, so the divider bench measures from 40 to 52 ns instead of 28 to 40 ns. At 5.4 kohm the settled amplitude was 258 mV, but at ss_cold the divider left its symmetric state only at 29 ns, long after the kick at 12 ns, so that value was not kept.
+  - The larger clock swing raised the latch current in the whole circuit. The buffer tails went from 72 um to 64 um to pay for it, and power at tt is 33.4 mW in range 0 against 33.6 mW before.
+
+  The margin is 1 mV on the schematic, and extraction will add clock-node capacitance.
 
 ## Testbench
 
