@@ -42,7 +42,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
   - Third attempt: the bias resistors from 1.8 to 3.6 kohm gave 256.0 mV at ff_hot and 2.9 GHz, and the row is met. The clock bias now settles with a time constant of about 6 ns, so the divider bench measures from 40 to 52 ns instead of 28 to 40 ns. At 5.4 kohm the settled amplitude was 258 mV, but at ss_cold the divider left its symmetric state only at 29 ns, long after the kick at 12 ns, so that value was not kept.
   - The larger clock swing raised the latch current in the whole circuit. The buffer tails went from 72 um to 64 um to pay for it, and power at tt is 33.4 mW in range 0 against 33.6 mW before.
 
-  The margin is 1 mV on the schematic, and extraction will add clock-node capacitance.
+  The margin is 1 mV on the schematic, and extraction will add clock-node capacitance. The larger coupler also adds about 0.02 pF to each tank node, and the tune_low margin at ff_hot fell from 45.1 to 39.5 MHz (signoff sim of the tuning bench, commit d6ba9e5).
 
 ## Testbench
 
