@@ -22,7 +22,8 @@ else:
     print(f"no ratio: an output swings less than {1000 * MIN_SWING_V:.0f} mVpp")
 
 # AMPLITUDES
-clock_mv = 1000 * min(measure.swing(time, side) for side in (clk_p, clk_n)) / 2
+# period by period, because the clock bias is still settling by a few mV across the window
+clock_mv = 1000 * min(measure.least_period_swing(time, side) for side in (clk_p, clk_n)) / 2
 print(f"clk_mv = {clock_mv:.1f}")
-print(f"clk_share_pct = {100 * clock_mv / (1000 * measure.swing(time, tank) / 4):.1f}")
+print(f"clk_share_pct = {100 * clock_mv / (1000 * measure.least_period_swing(time, tank) / 4):.1f}")
 print(f"swing_mvpp = {1000 * min(measure.swing(time, output) for output in outputs):.1f}")

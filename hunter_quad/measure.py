@@ -97,6 +97,16 @@ def swing(time, signal):
     return float(window.max() - window.min())
 
 
+def least_period_swing(time, signal):
+    # Each whole period on its own, so that a slow drift of the mean across
+    # the record does not add to the swing.
+    time, (signal,) = _as_record(time, signal)
+    crossings = _crossings(time, signal)
+    first = np.searchsorted(time, crossings[:-1])
+    last = np.searchsorted(time, crossings[1:], side="right")
+    return float(min(np.ptp(signal[a:b]) for a, b in zip(first, last)))
+
+
 def all_swing(time, signals, min_swing):
     if not signals:
         raise ValueError("no signals")

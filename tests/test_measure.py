@@ -167,6 +167,27 @@ def test_swing_ignores_partial_periods(time):
     assert measure.swing(time, signal) == pytest.approx(0.6, rel=5e-3)
 
 
+def test_least_period_swing_of_sine(time):
+    signal = sine(time, F_OUT_HZ, amplitude=0.25, offset=1.2)
+    assert measure.least_period_swing(time, signal) == pytest.approx(0.5, rel=5e-3)
+
+
+def test_least_period_swing_ignores_drift(time):
+    # 40 mV of drift over the record adds to the plain swing, not to a period's
+    signal = sine(time, F_OUT_HZ, amplitude=0.25, offset=0.6) + 4e6 * time
+    assert measure.swing(time, signal) > 0.53
+    assert measure.least_period_swing(time, signal) == pytest.approx(0.5, rel=0.01)
+
+
+@pytest.mark.parametrize("small_first", [True, False])
+def test_least_period_swing_takes_the_least_period(time, small_first):
+    edge_s = 6.0 / F_OUT_HZ
+    small, large = 0.2, 0.3
+    amplitude = np.where(time < edge_s, small, large) if small_first else np.where(time < edge_s, large, small)
+    signal = amplitude * np.sin(2 * np.pi * F_OUT_HZ * time - np.radians(10.0))
+    assert measure.least_period_swing(time, signal) == pytest.approx(2 * small, rel=5e-3)
+
+
 # SWING CHECK
 
 def test_all_swing_known_answer(time):
@@ -407,6 +428,10 @@ def call_swing(time, signal):
     return measure.swing(time, signal)
 
 
+def call_least_period_swing(time, signal):
+    return measure.least_period_swing(time, signal)
+
+
 def call_crossings(time, signal):
     return measure.rising_crossings(time, signal)
 
@@ -427,7 +452,7 @@ def call_settle_on_output(time, signal):
     return measure.settle_time(time, sine(np.asarray(time, dtype=float), F_OUT_HZ), [signal], 1.0, 0.01, 0.4)
 
 
-MEASURES = [call_frequency, call_swing, call_crossings, call_phase_on_i, call_phase_on_q,
+MEASURES = [call_frequency, call_swing, call_least_period_swing, call_crossings, call_phase_on_i, call_phase_on_q,
             call_settle_on_reference, call_settle_on_output]
 
 

@@ -39,10 +39,11 @@ Each note gives what failed, why, and what was changed. They are in the order th
   The clock devices carry most of what is left, and their gate area can only grow with the coupler. With the clock changes below, commit d6ba9e5 gives a sigma of 0.317 deg and a mean of -0.04 deg, so mean minus three sigma is -0.99 deg.
 - **Clock amplitude under 85% of the drive.** The row clock_amplitude gave 242 mV at ff_hot and 2.9 GHz against 255 mV after the coupler went from 0.7 to 1.0 pF (first attempt, above).
   - Second attempt: the coupler from 1.0 to 1.5 pF per side gave 250.0 mV (share 91.4%). The tank node itself kept only 274 mV of the 300 mV drive, because each 1.8 kohm bias resistor appears through the coupler as about 2 kohm across the tank node and loads the 100 ohm source.
-  - Third attempt: the bias resistors from 1.8 to 3.6 kohm gave 256.0 mV at ff_hot and 2.9 GHz, and the row is met. The clock bias now settles with a time constant of about 6 ns, so the divider bench measures from 40 to 52 ns instead of 28 to 40 ns. At 5.4 kohm the settled amplitude was 258 mV, but at ss_cold the divider left its symmetric state only at 29 ns, long after the kick at 12 ns, so that value was not kept.
+  - Third attempt: the bias resistors from 1.8 to 3.6 kohm gave 255.6 mV at ff_hot and 2.9 GHz, and the row is met (signoff sim of the divider bench, commit d6ba9e5 with the period-by-period measurement below). The clock bias now settles with a time constant of about 6 ns, so the divider bench measures from 40 to 52 ns instead of 28 to 40 ns. At 5.4 kohm the settled amplitude was 258 mV, but at ss_cold the divider left its symmetric state only at 29 ns, long after the kick at 12 ns, so that value was not kept.
   - The larger clock swing raised the latch current in the whole circuit. The buffer tails went from 72 um to 64 um to pay for it, and power at tt is 33.4 mW in range 0 against 33.6 mW before.
 
-  The margin is 1 mV on the schematic, and extraction will add clock-node capacitance. The larger coupler also adds about 0.02 pF to each tank node, and the tune_low margin at ff_hot fell from 45.1 to 39.5 MHz (signoff sim of the tuning bench, commit d6ba9e5).
+  The margin is 0.6 mV on the schematic, and extraction will add clock-node capacitance. The larger coupler also adds about 0.02 pF to each tank node, and the tune_low margin at ff_hot fell from 45.1 to 39.5 MHz (signoff sim of the tuning bench, commit d6ba9e5).
+- **Bias drift read as clock swing.** The clock amplitude was the peak-to-peak value over the whole window, so the clock bias, still rising by about 13 mV across the window at ss_cold, added to it and gave a share of 95%. The divider bench now takes the least swing of any whole period (`least_period_swing`), which gives 93% there and moves ff_hot from 256.0 to 255.6 mV.
 
 ## Testbench
 
