@@ -2,6 +2,7 @@ hq_divider and four loaded buffers driven through the tank impedance
 .include ../spice/hq_divider.spice
 
 .param fin=2.35e9
+.param drive=0.3
 
 * SUPPLY AND CONTROLS
 vsup vdd 0 {vdd}
@@ -15,9 +16,9 @@ rrange range_src range 1k
 xref vdd 0 ibias bench_reference
 
 * TANK DRIVE
-* 0.3 V peak per side about 0 V, behind 100 ohm per side
-vtp tank_p_src 0 sin(0 0.3 {fin})
-vtn tank_n_src 0 sin(0 -0.3 {fin})
+* peak per side about 0 V, open circuit, behind 100 ohm per side
+vtp tank_p_src 0 sin(0 {drive} {fin})
+vtn tank_n_src 0 sin(0 {-drive} {fin})
 rtp tank_p_src tank_p 100
 rtn tank_n_src tank_n 100
 
@@ -50,7 +51,8 @@ cl270n out270_n 0 40f
 + v(out180_p) v(out180_n) v(out270_p) v(out270_n)
 
 .control
-tran 2p 40n 28n 2p
+* the clock bias settles behind 3.6 kohm and 1.6 pF (tau 6 ns), so the window opens at 40 ns
+tran 2p 52n 40n 2p
 let tank = v(tank_p) - v(tank_n)
 let out0 = v(out0_p) - v(out0_n)
 let out90 = v(out90_p) - v(out90_n)
