@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, with concrete failing cases at the worst corner.
 The findings below were folded into the plan, and no requirement was eased.
 A second reading of the plan against the specification gave four more cases, listed after them.
-"Covered by" names the bench, row or fault in ``signoff/hunter_quad.toml`` that shows the case, or says that nothing does yet. Figures quoted here come from run R1 of the README (commit f96f568).
+"Covered by" names the bench, row or fault in ``signoff/hunter_quad.toml`` that shows the case, or says that nothing does yet.
 
 Findings of the plan review
 ---------------------------
@@ -27,7 +27,7 @@ Findings of the plan review
      - An off bank switch's drain sits at vdd and carries most of the tank swing, so at ff_hot it peaks near 2.45 V against its grounded gate. At a fixed tail the amplitude doubles from range 0, code 15 to range 1, code 0.
      - major
      - The pull-up to vdd is kept, because the specification asks for it. The tail is switched with range in ``hq_bias``, and the pair's n-well is tied to its common source. The varactor n-well stays at vdd so it remains an inversion-mode device.
-     - The ``stress`` bench at code 0 in both ranges, and the top bench's tank amplitude.
+     - The ``stress`` bench over range, code and vctrl with the project rows ``stress_peak_positive``, ``stress_peak_negative``, ``stress_amplitude``, ``stress_switch`` and ``stress_varactor`` at every corner (see R3.1), and the top bench's ``stress_v``.
    * - DR3
      - A band search that keeps a bit while the count exceeds the target ends one code from the nearest in about half of all targets.
      - major
@@ -89,5 +89,35 @@ Cases from the second reading
    * - R2.4
      - Device stress was taken at code 15, where the amplitude is lowest. At code 0 the amplitude reaches 0.6 to 0.68 V per side, the off switch 2.53 V and the varactor oxide 2.16 V at ff_hot.
      - major
-     - Not fixed yet. A tail fixed per range cannot hold the amplitude within 0.3 to 0.55 V over the codes. A tail stepped by the bank code needs a code input on hq_bias or hq_vco_core, which changes the plan's block ports and needs its own review first.
-     - The ``stress`` bench at code 0 in both ranges, with project rows ``stress_amplitude``, ``stress_switch`` and ``stress_varactor`` on the pending list.
+     - The tail now follows the bank code, which needed a code input on ``hq_bias``. The plan was amended and reviewed again (R3.1 below).
+     - The ``stress`` bench and its rows, as for R3.1.
+
+Cases from the review of the amended plan
+-----------------------------------------
+
+The plan was amended after the first circuit: the tail follows the bank code, enable became a mode of its own, and the layout section was written. One more reading of the amended plan by arithmetic gave three cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R3.1
+     - The bounds were set on the amplitude, but the tank's positive peak is about 1.15 of it. In range 1 at codes 14 and 15 and ff_hot, a 0.53 V amplitude gives a positive peak near 0.61 V and about 2.50 V on the off range switch. The stress bench ran only code 0, which is the mildest case once the tail follows the code.
+     - major
+     - The bounds are on the peaks: positive peak 0.55 V or less, negative peak 0.50 V or less at vctrl 1.5 V, amplitude 0.30 V or more. The reference of the VCO tail gets binary-weighted legs switched by the code bits, so the code-0 tail is about 0.7 of the code-15 tail. The stress bench covers range 1 at codes 0, 14 and 15 and range 0 at codes 0, 14 and 15, each at vctrl 0.3 and 1.5 V.
+     - Project rows ``stress_peak_positive``, ``stress_peak_negative``, ``stress_amplitude``, ``stress_switch`` and ``stress_varactor`` at every corner, with ``tank_amplitude``, ``startup`` and ``power`` kept.
+   * - R3.2
+     - With en low, a reference held by a junction clamp to vdd sits about 0.5 V above vdd at 85 C, and a pFET disconnect would conduct through its own junction into vdd.
+     - minor
+     - Every bench feeds ibias from a pFET mirror from vdd, whose compliance stops at vdd. The disconnect under the reference diode is an nFET, and every mirror gate is pulled to its off rail when en is low.
+     - The ``enable`` bench (en falls after lock and rises again), with project rows ``disabled_current`` (10 uA or less) and ``restart`` (100 ns or less) at every corner. The pin voltage is printed.
+   * - R3.3
+     - div_clk stops while en is low, so a count window of the band search that spans an en toggle gains or loses up to one reference period, about one code step.
+     - minor
+     - en restarts the search through the same synchroniser as rst_n.
+     - Not built yet: the band-select logic and its bench are on the pending list.
