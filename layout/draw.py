@@ -169,6 +169,7 @@ class Mos:
     def __init__(self):
         self.buses = {}      # net: met2 rectangle above the diffusion
         self.gate = None     # met1 rectangle under the diffusion
+        self.gates = {}      # net: met1 gate bar, or the strap of a split net
         self.body = None     # met1 rectangle over the tap row
         self.strips = []     # (x centre, net) of every diffusion strip
         self.extent = None   # diffusion and tap, without implants and well
@@ -180,7 +181,7 @@ def alternate(source, drain, fingers):
 
 
 def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=None, well=True,
-        top_tap=None, labels=False):
+        top_tap=None, labels=False, gates=None):
     """Multi-finger nfet_01v8 or pfet_01v8 with its diffusion's lower left corner at (x, y).
 
     nets names every source or drain strip from left to right, so the device has
@@ -192,7 +193,12 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
     the latch-up rule (15 um from diffusion to tap) get a second tap row above the
     diffusion, tied to the lower one by li at both ends. With labels, the buses,
     gate bar and body bar carry their nets' names, which benches need to probe
-    inner nets of an extracted cell under a layout fault."""
+    inner nets of an extracted cell under a layout fault.
+
+    gates, when given, names the gate net of every finger for an interdigitated
+    pair. Each run of fingers on one net gets its own bar, listed in .gates, and
+    a net split into several runs is joined by a met1 strap between the gate bars
+    and the body bar. Only one net may be split, and every run needs two fingers."""
     if kind not in ("nfet", "pfet"):
         raise ValueError(kind)
     fingers = len(nets) - 1
@@ -249,19 +255,44 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
     for left, role in zip(gate_lefts, roles):
         box(cell, "poly", left, bar_bottom, left + l, y + width + 0.13)
     main = [left for left, role in zip(gate_lefts, roles) if role == "gate"]
-    bar = box(cell, "poly", main[0] - 0.06, bar_bottom, main[-1] + l + 0.06, y - BAR_GAP)
+    runs = []
+    for left, net in zip(main, gates or [gate] * fingers):
+        if runs and runs[-1][0] == net:
+            runs[-1][2] = left
+        else:
+            runs.append([net, left, left])
     contact_bottom = bar_bottom + 0.08
-    contacts = count(bar[2] - bar[0] - 0.1, 0.17, 0.17)
-    start = snap(bar[0] + (bar[2] - bar[0] - (contacts * 0.34 - 0.17)) / 2)
-    for j in range(contacts):
-        box(cell, "licon", start + j * 0.34, contact_bottom, start + j * 0.34 + 0.17, contact_bottom + 0.17)
-    li_bar = box(cell, "li", start - 0.08, contact_bottom, start + contacts * 0.34 - 0.17 + 0.08,
-                 contact_bottom + 0.17)
-    cuts(cell, "mcon", li_bar[0], li_bar[1], li_bar[2], li_bar[3])
-    device.gate = box(cell, "met1", li_bar[0] - 0.06, contact_bottom - 0.03, li_bar[2] + 0.06,
-                      contact_bottom + 0.2)
-    npc_left = start - 0.1
-    npc_right = start + contacts * 0.34 - 0.17 + 0.1
+    npc_left = npc_right = None
+    bars = []
+    for index, (net, first, last) in enumerate(runs):
+        # inner ends stop at the finger edge to keep poly spacing between runs
+        bar = box(cell, "poly", first - (0.06 if index == 0 else 0.0), bar_bottom,
+                  last + l + (0.06 if index == len(runs) - 1 else 0.0), y - BAR_GAP)
+        contacts = count(bar[2] - bar[0] - 0.1, 0.17, 0.17)
+        if contacts == 0:
+            raise ValueError(f"gate run of {net} has no room for a contact")
+        start = snap(bar[0] + (bar[2] - bar[0] - (contacts * 0.34 - 0.17)) / 2)
+        for j in range(contacts):
+            box(cell, "licon", start + j * 0.34, contact_bottom, start + j * 0.34 + 0.17, contact_bottom + 0.17)
+        li_bar = box(cell, "li", start - 0.08, contact_bottom, start + contacts * 0.34 - 0.17 + 0.08,
+                     contact_bottom + 0.17)
+        cuts(cell, "mcon", li_bar[0], li_bar[1], li_bar[2], li_bar[3])
+        bars.append((net, box(cell, "met1", li_bar[0] - 0.06, contact_bottom - 0.03, li_bar[2] + 0.06,
+                              contact_bottom + 0.2)))
+        npc_left = start - 0.1 if npc_left is None else npc_left
+        npc_right = start + contacts * 0.34 - 0.17 + 0.1
+    device.gate = bars[0][1]
+    split = [net for net in dict.fromkeys(net for net, _ in bars) if [n for n, _ in bars].count(net) > 1]
+    if len(split) > 1:
+        raise ValueError("only one gate net may be split into several runs")
+    for net, rect in bars:
+        device.gates.setdefault(net, rect)
+    for net in split:
+        own = [rect for other, rect in bars if other == net]
+        strap = box(cell, "met1", center(own[0])[0] - 0.11, y - 0.8, center(own[-1])[0] + 0.11, y - 0.58)
+        for rect in own:
+            box(cell, "met1", rect[0], strap[1], rect[2], rect[3])
+        device.gates[net] = strap
 
     # BODY TAPS
     tap_top = bar_bottom - 0.36
@@ -317,7 +348,8 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
     if labels:
         for net, rect in device.buses.items():
             label(cell, "met2", *center(rect), net)
-        label(cell, "met1", *center(device.gate), gate)
+        for net, rect in (device.gates.items() if gates else [(gate, device.gate)]):
+            label(cell, "met1", *center(rect), net)
         label(cell, "met1", *center(device.body), body)
     return device
 
@@ -387,6 +419,117 @@ def poly_res(cell, x, y, w, l, horizontal=False):
 
 
 # HQ_LATCH
+
+def pair_row(cell, y, finger_w, tail, outer, inner, outer_drain, inner_drain):
+    """Two nFETs on a shared tail, interdigitated ABBA about x = 0, four fingers each.
+
+    The outer device (gate outer, drain outer_drain) takes both ends and the inner
+    one the middle, so both have their centroid on the axis. The tail strips are
+    at the ends, where the dummies join it."""
+    nets = [tail, outer_drain, tail, inner_drain, tail, inner_drain, tail, outer_drain, tail]
+    gates = [outer] * 2 + [inner] * 4 + [outer] * 2
+    span = (len(nets) + 2) * SD + (len(gates) + 2) * 0.15
+    return mos(cell, -span / 2, y, "nfet", 8 * finger_w, 0.15, nets, None, "vss", dummy=True,
+               bus=0.32, order=[tail, outer_drain, inner_drain], gates=gates)
+
+
+def gate_exit(cell, device, net, x):
+    """Via from a split gate's strap, carried out past the row's end to x."""
+    strap = device.gates[net]
+    middle = center(strap)[1]
+    if x < strap[0]:
+        box(cell, "met1", x - 0.16, strap[1], strap[0], strap[3])
+    else:
+        box(cell, "met1", strap[2], strap[1], x + 0.16, strap[3])
+    return via(cell, x, middle, "met1", "met2")
+
+
+def bar_via(cell, x, y):
+    """via1 on the inner gate bar of a row at y, flattened to clear the strips above and the strap below."""
+    box(cell, "met1", x - 0.165, y - 0.44, x + 0.165, y - 0.135)
+    box(cell, "via1", x - 0.075, y - 0.365, x + 0.075, y - 0.215)
+    return box(cell, "met2", x - 0.165, y - 0.44, x + 0.165, y - 0.135)
+
+
+def draw_hq_latch(cell):
+    clock = pair_row(cell, 0.0, 11.25, "vss", "clk_p", "clk_n", "st", "sh")
+    track_y = snap(max(bus[3] for bus in clock.buses.values()) + 1.5)
+    track = pair_row(cell, track_y, 5.0, "st", "d_p", "d_n", "q_n", "q_p")
+    hold_y = snap(max(bus[3] for bus in track.buses.values()) + 1.5)
+    hold = pair_row(cell, hold_y, 5.0, "sh", "q_p", "q_n", "q_n", "q_p")
+    edge = clock.extent[0]
+
+    # CLOCK INPUTS
+    # both leave downwards on met2, the split gate from its strap and the inner one from its bar
+    port_y = clock.body[1] - 1.0
+    outer = gate_exit(cell, clock, "clk_p", edge - 0.6)
+    wire(cell, "met2", [center(outer), (center(outer)[0], port_y)], 0.3)
+    inner = bar_via(cell, 0.0, 0.0)
+    wire(cell, "met2", [center(inner), (0.0, port_y)], 0.3)
+    label(cell, "met2", center(outer)[0], port_y, "clk_p")
+    label(cell, "met2", 0.0, port_y, "clk_n")
+
+    # DATA INPUTS
+    outer = gate_exit(cell, track, "d_p", edge - 0.6)
+    wire(cell, "met2", [center(outer), (edge - 1.5, center(outer)[1])], 0.3)
+    label(cell, "met2", edge - 1.5, center(outer)[1], "d_p")
+    inner = bar_via(cell, 0.0, track_y)
+    wire(cell, "met2", [center(inner), (-edge + 1.5, center(inner)[1])], 0.3)
+    label(cell, "met2", -edge + 1.5, center(inner)[1], "d_n")
+
+    # TAILS
+    # each riser runs over a tail strip of the rows it crosses, between a q_p and a q_n strip
+    for net, row, strip in (("st", track, 3), ("sh", hold, 7)):
+        x = track.strips[strip][0]
+        lower = center(clock.buses[net])
+        upper = center(row.buses[net])
+        via(cell, x, lower[1], "met2", "met3")
+        via(cell, x, upper[1], "met2", "met3")
+        wire(cell, "met3", [(x, lower[1]), (x, upper[1])], 0.3)
+        label(cell, "met3", x, upper[1], net)
+
+    # GROUND
+    # one met3 spine joins the three tap rows and the clock sources, clear of the gate straps
+    x = 2.15
+    for rect in (clock.body, track.body, hold.body):
+        via(cell, x, center(rect)[1], "met1", "met3")
+    via(cell, x, center(clock.buses["vss"])[1], "met2", "met3")
+    wire(cell, "met3", [(x, center(clock.body)[1]), (x, center(hold.body)[1])], 0.4)
+    label(cell, "met3", x, center(clock.body)[1], "vss")
+
+    # OUTPUTS
+    # q_p rises on the left and q_n on the right, each from its track bus to its hold bus,
+    # and the hold pair's gates cross over: the split q_p gate leaves left on its strap,
+    # the inner q_n gate right on met2
+    riser = edge - 1.0
+    for side, net in ((-1, "q_p"), (1, "q_n")):
+        x = side * -riser
+        for row in (track, hold):
+            bus = row.buses[net]
+            box(cell, "met2", x, bus[1], bus[0] if side < 0 else bus[2], bus[3])
+        wire(cell, "met2", [(x, center(track.buses[net])[1]), (x, center(hold.buses[net])[1])], 0.3)
+    crossing = gate_exit(cell, hold, "q_p", riser)
+    inner = bar_via(cell, 0.0, hold_y)
+    wire(cell, "met2", [center(inner), (-riser, center(inner)[1])], 0.3)
+
+    # LOADS
+    # bodies beside the rows, lower heads on the output risers, upper heads on one vdd bar
+    res_y = snap(center(hold.buses["q_n"])[1] - 3.0)
+    heads = {}
+    for side, net in ((-1, "q_p"), (1, "q_n")):
+        near = side * (-riser + 0.6)
+        x0 = near - 5.73 if side < 0 else near
+        heads[net] = poly_res(cell, x0, res_y, 5.73, 7.12)
+        # a short tab into the inner end of the head keeps the output light
+        lower = heads[net][0]
+        inner_edge = lower[2] if side < 0 else lower[0]
+        middle = center(lower)[1]
+        box(cell, "met2", side * -riser, middle - 0.5, inner_edge + side * 1.0, middle + 0.5)
+        cuts(cell, "via1", inner_edge + side * 0.9, middle - 0.4, inner_edge + side * 0.1, middle + 0.4)
+        label(cell, "met2", side * -riser, center(hold.buses[net])[1], net)
+    top = center(heads["q_p"][1])[1]
+    wire(cell, "met1", [(center(heads["q_p"][1])[0], top), (center(heads["q_n"][1])[0], top)], 1.0)
+    label(cell, "met1", 0.0, top, "vdd")
 
 
 # HQ_COUPLER

@@ -19,10 +19,4 @@ xmhp q_n q_p sh vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.90 as=5.80 pd=
 xmhn q_p q_n sh vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.90 as=5.80 pd=0.58 ps=21.16
 xmch sh clk_n vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=4 ad=6.53 as=9.79 pd=1.16 ps=24.24
 
-* WIRE LOADS
-cw_q_p q_p vss 6f
-cw_q_n q_n vss 6f
-cw_st st vss 4f
-cw_sh sh vss 4f
-
 .ends hq_latch
