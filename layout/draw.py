@@ -420,7 +420,7 @@ def poly_res(cell, x, y, w, l, horizontal=False):
 
 # HQ_LATCH
 
-def pair_row(cell, y, finger_w, tail, outer, inner, outer_drain, inner_drain):
+def pair_row(cell, y, finger_w, tail, outer, inner, outer_drain, inner_drain, l=0.15):
     """Two nFETs on a shared tail, interdigitated ABBA about x = 0, four fingers each.
 
     The outer device (gate outer, drain outer_drain) takes both ends and the inner
@@ -428,8 +428,8 @@ def pair_row(cell, y, finger_w, tail, outer, inner, outer_drain, inner_drain):
     at the ends, where the dummies join it."""
     nets = [tail, outer_drain, tail, inner_drain, tail, inner_drain, tail, outer_drain, tail]
     gates = [outer] * 2 + [inner] * 4 + [outer] * 2
-    span = (len(nets) + 2) * SD + (len(gates) + 2) * 0.15
-    return mos(cell, -span / 2, y, "nfet", 8 * finger_w, 0.15, nets, None, "vss", dummy=True,
+    span = (len(nets) + 2) * SD + (len(gates) + 2) * l
+    return mos(cell, -span / 2, y, "nfet", 8 * finger_w, l, nets, None, "vss", dummy=True,
                bus=0.32, order=[tail, outer_drain, inner_drain], gates=gates)
 
 
@@ -534,8 +534,119 @@ def draw_hq_latch(cell):
 
 # HQ_COUPLER
 
+def substrate_tap(cell, x0, y0, x1, y1):
+    """p+ tap strip on the substrate with li and met1 over it; returns the met1."""
+    box(cell, "tap", x0, y0, x1, y1)
+    box(cell, "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    cuts(cell, "licon", x0 + 0.12, y0 + 0.12, x1 - 0.12, y1 - 0.12)
+    li = box(cell, "li", x0 + 0.04, y0 + 0.12, x1 - 0.04, y1 - 0.12)
+    cuts(cell, "mcon", li[0] + 0.06, li[1], li[2] - 0.06, li[3])
+    return box(cell, "met1", x0, li[1] - 0.03, x1, li[3] + 0.03)
+
+
+def draw_hq_coupler(cell):
+    # BIAS RESISTORS
+    # vclk heads meet on the axis, clock heads outside, under their own capacitor
+    length = 2.65
+    inner = 0.65
+    heads = {}
+    for side, net in ((-1, "clk_p"), (1, "clk_n")):
+        x0 = -inner - RES_HEAD - length if side < 0 else inner + RES_HEAD
+        ends = poly_res(cell, x0, 0.0, 0.35, length, horizontal=True)
+        heads[net] = ends[0] if side < 0 else ends[1]
+        vclk_head = ends[1] if side < 0 else ends[0]
+        box(cell, "met1", vclk_head[0] if side > 0 else 0.0, vclk_head[1],
+            0.0 if side > 0 else vclk_head[2], vclk_head[3])
+    label(cell, "met1", 0.0, 0.175, "vclk")
+
+    # COUPLING CAPACITORS
+    # top plate on the clock node, bottom plate on the tank, a mirrored pair
+    size = 27.0
+    bottom = 2.5
+    for side, clock, tank in ((-1, "clk_p", "tank_p"), (1, "clk_n", "tank_n")):
+        x0 = -1.6 - size if side < 0 else 1.6
+        unit = mim(cell, x0, bottom, size, size, plate=0.2)
+        x, y = center(heads[clock])
+        via(cell, x, y, "met1", "met4")
+        wire(cell, "met4", [(x, y), (x, unit["top"][1] + 0.5)], 0.6)
+        label(cell, "met4", *center(unit["top"]), clock)
+        label(cell, "met3", x0 + size / 2, bottom - 0.1, tank)
+
+    # GROUND
+    # the resistor bodies sit on the substrate, tapped here as the one ground
+    tap = substrate_tap(cell, -2.0, -2.0, 2.0, -1.59)
+    label(cell, "met1", *center(tap), "vss")
+
 
 # HQ_BUFFER
+
+def draw_hq_buffer(cell):
+    # TAIL
+    fingers = 8
+    span = (fingers + 3) * SD + (fingers + 2) * 0.5
+    tail = mos(cell, -span / 2, 0.0, "nfet", 64, 0.5, alternate("vss", "tail", fingers), "nbias", "vss",
+               dummy=True, bus=0.32, order=["tail", "vss"])
+    pair_y = snap(max(bus[3] for bus in tail.buses.values()) + 1.5)
+    pair = pair_row(cell, pair_y, 6.0, "tail", "in_p", "in_n", "out_n", "out_p", l=0.3)
+    edge = pair.extent[0]
+
+    # BIAS INPUT
+    gate = bar_via(cell, 0.0, 0.0)
+    port_y = tail.body[1] - 0.5
+    wire(cell, "met2", [center(gate), (0.0, port_y)], 0.3)
+    label(cell, "met2", 0.0, port_y, "nbias")
+
+    # SIGNAL INPUTS
+    # both leave sideways at the same distance from the axis, to keep the latch outputs light
+    outer = gate_exit(cell, pair, "in_p", edge - 0.6)
+    label(cell, "met2", *center(outer), "in_p")
+    inner = bar_via(cell, 0.0, pair_y)
+    wire(cell, "met2", [center(inner), (-edge + 0.6, center(inner)[1])], 0.3)
+    label(cell, "met2", -edge + 0.6, center(inner)[1], "in_n")
+
+    # TAIL NODE
+    x = pair.strips[5][0]
+    lower = center(tail.buses["tail"])
+    upper = center(pair.buses["tail"])
+    via(cell, x, lower[1], "met2", "met3")
+    via(cell, x, upper[1], "met2", "met3")
+    wire(cell, "met3", [(x, lower[1]), (x, upper[1])], 0.3)
+    label(cell, "met3", x, upper[1], "tail")
+
+    # GROUND
+    # the spine is as wide as its via pads, and met2 joins the source bus to the pair's taps,
+    # since the thin buses leave those pads closer than the spacing rules allow
+    x = -edge - 0.3
+    for rect in (tail.body, pair.body):
+        via(cell, x, center(rect)[1], "met1", "met3")
+    via(cell, x, center(tail.buses["vss"])[1], "met2", "met3")
+    wire(cell, "met3", [(x, center(tail.body)[1]), (x, center(pair.body)[1])], 0.5)
+    wire(cell, "met2", [(x, center(tail.buses["vss"])[1]), (x, center(pair.body)[1])], 0.5)
+    label(cell, "met3", x, center(tail.body)[1], "vss")
+
+    # LOADS
+    # lower heads level with the pair's buses, out_p on the left and out_n on the right
+    riser = edge - 1.0
+    middle = (center(pair.buses["out_n"])[1] + center(pair.buses["out_p"])[1]) / 2
+    res_y = snap(middle + 1.08)
+    heads = {}
+    for side, net in ((-1, "out_p"), (1, "out_n")):
+        x = side * -riser
+        bus = pair.buses[net]
+        box(cell, "met2", x, bus[1], bus[0] if side < 0 else bus[2], bus[3])
+        wire(cell, "met2", [(x, center(bus)[1]), (x, res_y - 1.08)], 0.3)
+        near = side * (-riser + 0.6)
+        x0 = near - 5.73 if side < 0 else near
+        heads[net] = poly_res(cell, x0, res_y, 5.73, 4.18)
+        lower = heads[net][0]
+        inner_edge = lower[2] if side < 0 else lower[0]
+        level = center(lower)[1]
+        box(cell, "met2", x, level - 0.5, inner_edge + side * 1.0, level + 0.5)
+        cuts(cell, "via1", inner_edge + side * 0.9, level - 0.4, inner_edge + side * 0.1, level + 0.4)
+        label(cell, "met2", x, center(bus)[1], net)
+    top = center(heads["out_p"][1])[1]
+    wire(cell, "met1", [(center(heads["out_p"][1])[0], top), (center(heads["out_n"][1])[0], top)], 1.0)
+    label(cell, "met1", 0.0, top, "vdd")
 
 
 # HQ_CAPBANK

@@ -12,11 +12,4 @@ xccn clk_n tank_n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xrbp vclk clk_p vss sky130_fd_pr__res_high_po w=0.35 l=2.65
 xrbn vclk clk_n vss sky130_fd_pr__res_high_po w=0.35 l=2.65
 
-* WIRE LOADS
-cw_clk_p clk_p vss 6f
-cw_clk_n clk_n vss 6f
-* MIM bottom plates, 3% of 1.5 pF
-cw_cc_bp_p tank_p vss 45f
-cw_cc_bp_n tank_n vss 45f
-
 .ends hq_coupler
