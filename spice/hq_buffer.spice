@@ -15,9 +15,4 @@ xmin out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=4 ad=3.48 as=5.22
 * Four tails at 1 um would put 4 pF on nbias and slow the whole bias start-up to 35 ns.
 xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=9.28 as=11.60 pd=2.32 ps=18.90
 
-* WIRE LOADS
-cw_out_p out_p vss 5f
-cw_out_n out_n vss 5f
-cw_tail tail vss 5f
-
 .ends hq_buffer
