@@ -63,9 +63,19 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Small via pads.** A single via's met3 and met4 pads were under the 0.24 um2 minimum area. Via pads on those layers are now at least 0.49 um square.
 - **Dummy gate floating at long gates.** On a test cell with l = 0.5 um the dummy's contact pad missed its outer strip. The pad now starts at the dummy's outer edge for every gate length.
 - **Latch-up distance on tall fingers.** The VCO pair's 15 um fingers end 15.8 um from the tap row below them, over Magic's 15 um (LU.2, LU.3). Fingers over 13.5 um now get a second tap row above the diffusion.
+- **Latch rows on the wrong bus.** The first hq_latch placed the track pair 1.4 um above the clock pair's vss bus, which is not its top bus, so the rows overlapped and LVS found d_p, d_n and q_p shorted to ground. Each row is now placed above the highest bus of the row below.
+- **Vias in the interdigitated rows.** A square via on the inner gate bar of a pair row came 0.135 um from the split gate's strap below it, and the ground via stacks on the tap rows came 0.095 um from the buses of the row below. The inner gate via is now flattened to the bar's height, and the rows are 1.5 um apart.
+- **Coupler resistor implants.** With the vclk heads 0.6 um off the axis, the rpm of the two bias resistors were 0.80 um apart against 0.84 um. The heads now start 0.65 um off the axis.
+- **Notches on the buffer's ground spine.** The 0.32 um buses left the spine's via pads closer than the met2 and met3 spacing. The spine is now as wide as its pads, and met2 joins the tail's source bus to the pair's tap row.
 
 Extraction of the two banks also moved the tank, with no row failing yet:
 
 - The interleaved source and drain straps of a bank switch couple its two switch nodes (154 fF in the range bank, 78 fF in bank bit 3), and Magic counts every capm edge as 0.2 fF/um between the plates where the kit's model already holds 0.03 fF/um (85 fF per side in the range bank). The range bank's off capacitance per side rose from 0.30 to 0.60 pF and its step fell from 1.66 to 1.45 pF. The capacitor bank's code-0 capacitance rose from 1.11 to 1.54 pF and its step fell from 126 to 110 fF (benches capbank and rangebank at tt, schematic without wire loads against extraction, commit f33c400).
 - The tuning bench at tt put the band centres on codes 4 (range 0) and 2 (range 1), against codes 7 and 7 with the former wire loads (signoff sim of the tuning bench, commits cc63340 and ac3d790). The margins stay positive at every corner, at 45.4 MHz (range 0) and 71.3 MHz (range 1) at worst, at ff_hot. The trim MIM and the range step are left as drawn until the other leaves are extracted, since their wiring moves the centre too.
 - The off switch's drain-to-gate peak on the stress bench fell from 2.53 V to 2.42 V at ff_hot (2.25 V at tt, 2.09 V at ss_cold), under the 2.45 V row, because the extracted switch nodes carry more capacitance and so take a smaller share of the tank swing (signoff sim of the stress bench at each corner, commit 47be521). The row left the pending list.
+
+Extraction of the divider leaves moved these figures:
+
+- **Latch outputs heavier than estimated.** Each drawn latch output carries about 15.5 fF against the 6 fF estimate. Most of it lies between the drain strips and the tail strips beside them in both pair rows (8 to 9 fF), and 2.5 fF between the two output buses. The latch's own row (0.6 V of differential amplitude, which the I/Q budget assumes, at 0.3 V drive) gave 580.7 mV at ff_hot and 2.5 GHz against 603.6 mV for the schematic without wire loads. Tail risers laid over tail strips, thinner buses and short tabs into the load heads took the output nets from 16.4 to 15.5 fF and the amplitude to 581.7 mV (signoff sim of the latch bench at ff_hot, commit 82fd368). The fingers' own strips set most of what is left, so the row stays on the pending list. The schematic figure comes from `signoff sim --schematic` of the same bench on commit 82fd368, which has no wire loads in the latch.
+- **Clock amplitude with the latch alone extracted.** The drawn latch adds 2.4 fF (clk_n) and 3.2 fF (clk_p) of gate wiring and coupling to each clock net, and the row clock_amplitude fell to 253.6 mV at ff_hot and 2.9 GHz (signoff sim of the divider bench, commit 82fd368). With the coupler extracted as well it is 258.1 mV (commit a4ad03b) and 258.2 mV with the buffers too (commit af82c24). The coupler's bottom plates extract at 13 fF against the 45 fF estimate and its clock wiring at 4 fF against 6 fF. Note that Magic also adds 62 fF of top-to-bottom plate coupling per side beyond the kit's model, partly from its capm edge term. By the divider of about 1.5 pF against the 0.15 pF at the gates, that raises the clock amplitude by about 1 mV, an estimate that no run has checked.
+
