@@ -76,6 +76,6 @@ Extraction of the two banks also moved the tank, with no row failing yet:
 
 Extraction of the divider leaves moved these figures:
 
-- **Latch outputs heavier than estimated.** Each drawn latch output carries about 15.5 fF against the 6 fF estimate. Most of it lies between the drain strips and the tail strips beside them in both pair rows (8 to 9 fF), and 2.5 fF between the two output buses. The latch's own row asks for the 0.6 V of differential amplitude that the I/Q budget assumes, at 0.3 V drive. At ff_hot and 2.5 GHz the schematic gave 603.6 mV with no wire loads in the latch and the estimates still in the coupler and buffers (`signoff sim --schematic` of the latch bench, commit 82fd368), and the first drawn latch gave 580.7 mV. Tail risers laid over tail strips, thinner buses and short tabs into the load heads took the output nets from 16.4 to 15.5 fF and the amplitude to 581.7 mV (signoff sim of the latch bench at ff_hot, commit 82fd368). The latch's configuration now lists the drawn coupler and buffers as well, so that the bench sees their extraction and not their bare schematics. It gives 586.5 mV there (signoff run of the latch configuration, commit CONTEXT). The fingers' own strips set most of what is left, so the row stays on the pending list.
+- **Latch outputs heavier than estimated.** Each drawn latch output carries about 15.5 fF against the 6 fF estimate. Most of it lies between the drain strips and the tail strips beside them in both pair rows (8 to 9 fF), and 2.5 fF between the two output buses. The latch's own row asks for the 0.6 V of differential amplitude that the I/Q budget assumes, at 0.3 V drive. At ff_hot and 2.5 GHz the schematic gave 603.6 mV with no wire loads in the latch and the estimates still in the coupler and buffers (`signoff sim --schematic` of the latch bench, commit 82fd368), and the first drawn latch gave 580.7 mV. Tail risers laid over tail strips, thinner buses and short tabs into the load heads took the output nets from 16.4 to 15.5 fF and the amplitude to 581.7 mV (signoff sim of the latch bench at ff_hot, commit 82fd368). The latch's configuration now lists the drawn coupler and buffers as well, so that the bench sees their extraction and not their bare schematics. It gives 586.5 mV there (signoff run of the latch configuration, commit e434c5d). The fingers' own strips set most of what is left, so the row stays on the pending list.
 - **Clock amplitude with the latch alone extracted.** The drawn latch adds 2.4 fF (clk_n) and 3.2 fF (clk_p) of gate wiring and coupling to each clock net, and the row clock_amplitude fell to 253.6 mV at ff_hot and 2.9 GHz (signoff sim of the divider bench, commit 82fd368). With the coupler extracted as well it is 258.1 mV (commit a4ad03b) and 258.2 mV with the buffers too (commit af82c24). The coupler's bottom plates extract at 13 fF against the 45 fF estimate and its clock wiring at 4 fF against 6 fF. Note that Magic also adds 62 fF of top-to-bottom plate coupling per side beyond the kit's model, partly from its capm edge term. By the divider of about 1.5 pF against the 0.15 pF at the gates, that raises the clock amplitude by about 1 mV, an estimate that no run has checked.
 
