@@ -508,7 +508,7 @@ def draw_hq_latch(cell):
             bus = row.buses[net]
             box(cell, "met2", x, bus[1], bus[0] if side < 0 else bus[2], bus[3])
         wire(cell, "met2", [(x, center(track.buses[net])[1]), (x, center(hold.buses[net])[1])], 0.3)
-    crossing = gate_exit(cell, hold, "q_p", riser)
+    gate_exit(cell, hold, "q_p", riser)
     inner = bar_via(cell, 0.0, hold_y)
     wire(cell, "met2", [center(inner), (-riser, center(inner)[1])], 0.3)
 
