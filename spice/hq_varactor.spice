@@ -5,9 +5,4 @@
 xvp vctrl tank_p vctrl vdd sky130_fd_pr__pfet_01v8 w=760 l=0.15 nf=76 ad=110.20 as=113.10 pd=22.04 ps=42.62
 xvn vctrl tank_n vctrl vdd sky130_fd_pr__pfet_01v8 w=760 l=0.15 nf=76 ad=110.20 as=113.10 pd=22.04 ps=42.62
 
-* WIRE LOADS
-cw_tank_p tank_p vdd 15f
-cw_tank_n tank_n vdd 15f
-cw_vctrl vctrl vdd 20f
-
 .ends hq_varactor
