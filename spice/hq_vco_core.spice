@@ -9,10 +9,4 @@ xmp2 tank_n tank_p cs cs sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=32 ad=69.60 as=
 * 30 times the hq_bias reference diode, at 0.25 um so that its sink keeps headroom at 1.62 V
 xmtail cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1200 l=0.25 nf=120 ad=174.00 as=176.90 pd=34.80 ps=55.38
 
-* WIRE LOADS
-cw_tank_p tank_p vss 30f
-cw_tank_n tank_n vss 30f
-cw_cs cs vss 20f
-cw_pbias pbias vss 10f
-
 .ends hq_vco_core
