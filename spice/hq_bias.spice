@@ -64,12 +64,4 @@ xmvoff vclk enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.
 * the replica's pFET gate would otherwise float a threshold below vdd and leak into vclk
 xmproff pr en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
-* WIRE LOADS
-cw_nbias nbias vss 20f
-cw_pref pref vss 5f
-cw_pbias pbias vss 10f
-cw_vclk vclk vss 10f
-* bottom plate of the filter MIM, about 3% of its 100 fF
-cw_cf_bp vdd vss 3f
-
 .ends hq_bias
