@@ -748,7 +748,7 @@ def draw_hq_vco_core(cell):
     pair = []
     for x, drain, gate in places:
         device = mos(cell, x, 0.0, "pfet", fingers * finger_w, 0.15, alternate("cs", drain, fingers),
-                     gate, "cs", dummy=True, bus=1.5, order=["tank_p", "tank_n", "cs"], well=False)
+                     gate, "cs", dummy=True, bus=1.5, order=["cs", "tank_p", "tank_n"], well=False)
         pair.append((drain, gate, device))
     first, last = pair[0][2], pair[-1][2]
     rails = {}
@@ -784,7 +784,7 @@ def draw_hq_vco_core(cell):
 
     # TAIL
     # two mirrored halves of 60 fingers above the pair
-    tail_y = rails["cs"][3] + 1.7
+    tail_y = rails["tank_n"][3] + 1.7
     tail_fingers = 60
     strips = tail_fingers + 3
     span = strips * SD + (strips - 1) * 0.25
@@ -804,12 +804,21 @@ def draw_hq_vco_core(cell):
     label(cell, "met1", 0.0, center(gate)[1], "pbias")
 
     # TAIL TO CS
-    # one met3 sheet over the tail from the pair's cs rail to the tail's cs bus
-    x0 = max(rails["cs"][0], tail_cs[0])
-    x1 = min(rails["cs"][2], tail_cs[2])
-    box(cell, "met3", x0, rails["cs"][1], x1, tail_cs[3])
-    for bus in (rails["cs"], tail_cs):
-        cuts(cell, "via2", x0 + 0.085, bus[1] + 0.085, x1 - 0.085, bus[3] - 0.085)
+    # The cs rail, nearest the pair so that both drains' straps run beside cs straps for the same
+    # length, leaves past both ends of the tank rails. Two met3 straps climb from there to a
+    # sheet over the tail, which lands on the tail's cs bus.
+    rail = rails["cs"]
+    sheet_bottom = rails["tank_n"][3] + 0.5
+    ends = []
+    for side, edge in ((-1, first.extent[0] - 2.0), (1, last.extent[2] + 2.0)):
+        x0, x1 = sorted((edge, edge + side * 2.0))
+        box(cell, "met2", min(x0, rail[0]), rail[1], max(x1, rail[2]), rail[3])
+        box(cell, "met3", x0, rail[1], x1, sheet_bottom)
+        cuts(cell, "via2", x0 + 0.085, rail[1] + 0.085, x1 - 0.085, rail[3] - 0.085)
+        ends.append((x0, x1))
+    x0, x1 = ends[0][0], ends[1][1]
+    box(cell, "met3", x0, sheet_bottom, x1, tail_cs[3])
+    cuts(cell, "via2", max(x0, tail_cs[0]) + 0.085, tail_cs[1] + 0.085, min(x1, tail_cs[2]) - 0.085, tail_cs[3] - 0.085)
 
     # SUBSTRATE
     substrate_tap(cell, first.extent[0] - 1.2, last.extent[2] + 1.2, first.extent[1] - 2.0, "vss")
