@@ -826,16 +826,14 @@ def draw_hq_vco_core(cell):
 
 # HQ_BIAS
 
-# every device in one row, in the schematic's order with the pFETs gathered under shared wells:
+# every device in one row, the pFETs gathered at the end under one well, and the enb inverter and
+# its loads on either side of that boundary so that the weakly driven enb stays short:
 # name, kind, w, l, strip nets from left to right, gate, body
 BIAS_ROW = [
-    ("xmenn", "nfet", 1, 0.15, ["vss", "enb"], "en", "vss"),
     ("xmrgn", "nfet", 1, 0.15, ["vss", "rngb"], "range", "vss"),
     ("xmr0n2", "nfet", 1, 0.15, ["vss", "x1"], "en", "vss"),
     ("xmr0n1", "nfet", 1, 0.15, ["x1", "r0on"], "rngb", "vss"),
     ("xmr0in", "nfet", 1, 0.15, ["vss", "r0en"], "r0on", "vss"),
-    ("xmoff", "nfet", 4, 0.15, ["vss", "nbias"], "enb", "vss"),
-    ("xmvoff", "nfet", 1, 0.15, ["vss", "vclk"], "enb", "vss"),
     ("xmsw", "nfet", 20, 0.15, alternate("vss", "sdio", 4), "en", "vss"),
     ("xmdio", "nfet", 10, 1.0, alternate("sdio", "ibias", 2), "ibias", "vss"),
     ("xmpgn", "nfet", 40, 0.15, alternate("nbias", "ibias", 4), "en", "vss"),
@@ -851,14 +849,17 @@ BIAS_ROW = [
     ("xmc3", "nfet", 4.8, 1.0, alternate("vss", "pc3", 8), "nbias", "vss"),
     ("xmc3s", "nfet", 4, 0.15, ["pc3", "pref"], "code3", "vss"),
     ("xmrn", "nfet", 12.8, 1.0, alternate("vss", "pr", 2), "nbias", "vss"),
-    ("xmrep", "nfet", 324, 0.15, alternate("vss", "vclk", 24), "vclk", "vss"),
     ("xrf", "res", 0.35, 2.0, ["pref", "pbias"], None, "vss"),
+    ("xmrep", "nfet", 324, 0.15, alternate("vss", "vclk", 24), "vclk", "vss"),
+    ("xmvoff", "nfet", 1, 0.15, ["vss", "vclk"], "enb", "vss"),
+    ("xmoff", "nfet", 4, 0.15, ["vss", "nbias"], "enb", "vss"),
+    ("xmenn", "nfet", 1, 0.15, ["vss", "enb"], "en", "vss"),
     ("xmenp", "pfet", 2, 0.15, ["vdd", "enb"], "en", "vdd"),
+    ("xmpgp", "pfet", 40, 0.15, alternate("nbias", "ibias", 4), "enb", "vdd"),
     ("xmrgp", "pfet", 2, 0.15, ["vdd", "rngb"], "range", "vdd"),
     ("xmr0p1", "pfet", 1, 0.15, ["vdd", "r0on"], "rngb", "vdd"),
     ("xmr0p2", "pfet", 1, 0.15, ["vdd", "r0on"], "en", "vdd"),
     ("xmr0ip", "pfet", 2, 0.15, ["vdd", "r0en"], "r0on", "vdd"),
-    ("xmpgp", "pfet", 40, 0.15, alternate("nbias", "ibias", 4), "enb", "vdd"),
     ("xmpoff", "pfet", 1, 0.15, ["vdd", "pref"], "en", "vdd"),
     ("xmpref", "pfet", 40, 0.25, alternate("vdd", "pref", 4), "pref", "vdd"),
     ("xmpoff2", "pfet", 4, 0.15, ["vdd", "pbias"], "en", "vdd"),
@@ -868,9 +869,10 @@ BIAS_ROW = [
 ]
 
 # horizontal met4 tracks above the row, lowest first; pbias and vdd run on into the filter MIM
-BIAS_TRACKS = ["pbias", "vdd", "vss", "en", "enb", "range", "rngb", "x1", "r0on", "r0en", "sdio", "ibias",
-               "nbias", "pref", "prb", "pc0", "pc1", "pc2", "pc3", "code0", "code1", "code2", "code3",
-               "pr", "vclk"]
+# en and enb are the only nets that switch, so each runs between quiet tracks and away from the bias lines,
+# and the weakly driven enb runs low to keep its risers short
+BIAS_TRACKS = ["pbias", "vdd", "enb", "vss", "pref", "prb", "pc0", "pc1", "pc2", "pc3", "nbias", "ibias", "sdio", "pr",
+               "vclk", "x1", "r0on", "r0en", "range", "rngb", "code0", "code1", "code2", "en", "code3"]
 BIAS_PORTS = ["vdd", "vss", "en", "range", "code0", "code1", "code2", "code3", "ibias", "pbias", "nbias", "vclk",
               "pref"]
 RISER = 0.8          # riser pitch in the slot to the right of each device
