@@ -49,3 +49,15 @@ Extraction of the two banks also moved the tank, with no row failing yet:
 - The interleaved source and drain straps of a bank switch couple its two switch nodes (154 fF in the range bank, 78 fF in bank bit 3), and Magic counts every capm edge as 0.2 fF/um between the plates where the kit's model already holds 0.03 fF/um (85 fF per side in the range bank). The range bank's off capacitance per side rose from 0.30 to 0.60 pF and its step fell from 1.66 to 1.45 pF. The capacitor bank's code-0 capacitance rose from 1.11 to 1.54 pF and its step fell from 126 to 110 fF (benches capbank and rangebank at tt, schematic without wire loads against extraction, commit f33c400).
 - The tuning bench at tt put the band centres on codes 4 (range 0) and 2 (range 1), against codes 7 and 7 with the former wire loads (signoff sim of the tuning bench, commits cc63340 and ac3d790). The margins stay positive at every corner, at 45.4 MHz (range 0) and 71.3 MHz (range 1) at worst, at ff_hot. The trim MIM and the range step are left as drawn until the other leaves are extracted, since their wiring moves the centre too.
 - The off switch's drain-to-gate peak on the stress bench fell from 2.53 V to 2.42 V at ff_hot (2.25 V at tt, 2.09 V at ss_cold), under the 2.45 V row, because the extracted switch nodes carry more capacitance and so take a smaller share of the tank swing (signoff sim of the stress bench at each corner, commit 47be521). The row left the pending list.
+
+The varactor, the VCO core and the bias block followed:
+
+- **Varactor substrate.** hq_varactor has no vss port, so it holds no substrate tap. Its n-well at vdd runs under the whole cell, tank metal included, so that the tank wiring's capacitance lands on vdd. Magic still leaves a substrate node under the cell (about 158 fF to vdd and 7 fF to tank_p), which signoff ties to the simulation ground as an untied substrate. In the assembly the vss taps of the neighbouring leaves hold it.
+- **Varactor and pair groups.** The primitive joins every gate of a device on one bar, so two devices cannot alternate finger by finger. Each varactor half is drawn as two 38-finger groups in one A-B-B-A row about the axis, with all strips on vctrl and a dummy at each end of every group. The cross-coupled pair is drawn the same way, in groups of 16 fingers on the common source.
+- **Gate sheets over the pair.** With the gate bars taken to the opposite rail by met3 sheets over their whole group, the core extracted 129 and 120 fF from tank_n and tank_p to cs and 32 fF between the tank nodes. One met3 riser at each group's outer edge took tank-to-tank down to 23 fF and tank-to-cs to 125 and 115 fF (signoff extract of hq_vco_core while drawing).
+- **Wide met3 spacing in the core.** The risers ended 0.3 um under the cs sheet, which is wider than 3 um and needs 0.4 um (m3.3cd, met3.3d). They now stop 0.1 um short of their rail's top.
+- **Tank nodes loaded unequally by cs.** With the rails stacked tank_p, tank_n, cs, the tank_n drain straps ran 1.8 um further beside the cs straps, and tank_n carried 11 fF more than tank_p. The cs rail now sits nearest the pair and reaches the tail through two met3 straps past the ends of the tank rails. Both tank nodes now carry 113 to 116 fF to cs and 143 to 145 fF in all (commit c701277). The rest of the tank-to-cs capacitance stays with the interleaved source and drain straps, as in the banks.
+- **Pair transconductance under budget.** The core's own bench reads 29.1 to 33.4 mS a device at the code-15 tail (7.4 mA at tt), against the 41 mS that the budget set for a 9 mA tail (signoff run of hq_vco_core, commit c701277). The row is kept and listed in `signoff/pending`. The pair is not re-sized before every leaf is drawn.
+- **pbias slower from the extraction.** With the bias block first extracted, the VCO tail at ss_cold reached 1.7 mA 30 ns after enable against 3.0 mA on the schematic. Removing the extracted capacitance net by net showed en, enb, nbias and pref to matter, with 20 fF between the en and enb tracks and an enb track the length of the row behind a 2 um inverter. The enb inverter now sits beside its loads at the boundary of the pFET group, and en and enb run between quiet tracks, which gives 2.3 mA at 30 ns and 5.3 mA at 55 to 60 ns, against 5.5 mA on the schematic and 6.2 mA settled (hand runs of the bias bench deck at ss_cold on the extracted netlist, commit b8fc679). Start-up of the whole circuit at ss_cold moved from 43 ns with the banks alone extracted to 50 ns, and back to 48 ns after the change. The bias bench takes its tail over 55 to 60 ns for the same reason.
+- **Tank amplitude at ss_cold.** The whole-circuit row tank_amplitude reads 283.5 mV (range 0) and 286.4 mV (range 1) at ss_cold, under 300 mV, after 287.9 and 286.3 mV with only the banks extracted (commit f37b3d8). Its 60 to 80 ns window still sees the tail rising. The stress bench, which starts biased, reads 293.1 mV at code 15 in range 1 with vctrl at 1.5 V (292.2 mV at f37b3d8). Both rows are listed in `signoff/pending`.
+- The extracted core lowered the tank frequency on the stress bench at ff_hot by 1.1% at code 15 in range 0 (2016 to 1994 MHz at vctrl 0.3 V) and by 2.0% at code 0 in range 1 (2700 to 2647 MHz), against the varactor alone extracted (commits 9cc196d and 134516d). The band centre moves down with it, and it is re-centred once every leaf is drawn.
