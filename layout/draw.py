@@ -923,11 +923,278 @@ def draw_hq_rangebank(cell):
 
 # HQ_VARACTOR
 
+def draw_hq_varactor(cell):
+    # A B | B A: each half in two 38-finger groups, mirrored about x = 0
+    fingers, finger_w, gap = 38, 10.0, 1.2
+    strips = fingers + 3
+    span = strips * SD + (strips - 1) * 0.15
+    inner = gap / 2
+    places = [(-inner - 2 * span - gap, "tank_p"), (-inner - span, "tank_n"),
+              (inner, "tank_n"), (inner + span + gap, "tank_p")]
+    groups = []
+    for x, gate in places:
+        groups.append((gate, mos(cell, x, 0.0, "pfet", fingers * finger_w, 0.15, ["vctrl"] * (fingers + 1),
+                                 gate, "vdd", dummy=True, bus=1.0, well=False)))
+    devices = [device for _, device in groups]
+    left, right = devices[0], devices[-1]
+
+    # VCTRL AND BODY RAILS
+    bus = left.buses["vctrl"]
+    box(cell, "met2", bus[0], bus[1], right.buses["vctrl"][2], bus[3])
+    label(cell, "met2", 0.0, center(bus)[1], "vctrl")
+    body = left.body
+    box(cell, "met1", body[0], body[1], right.body[2], body[3])
+    label(cell, "met1", 0.0, center(body)[1], "vdd")
+
+    # GATES TO THE TANK
+    # Each gate bar is widened and stacked up to met3, and the met3 drops below the row.
+    # The well under the whole cell keeps the tank metal's capacitance on vdd.
+    sheets = {}
+    for gate, device in groups:
+        x0, x1 = device.gate[0], device.gate[2]
+        stack(cell, x0, -0.70, x1, -0.05, "met1", "met3")
+        sheets.setdefault(gate, []).append((x0, x1))
+    inner_x0, inner_x1 = sheets["tank_n"][0][0], sheets["tank_n"][1][1]
+    box(cell, "met3", inner_x0, -3.4, inner_x1, -0.05)
+    stack(cell, inner_x0, -3.4, inner_x1, -1.2, "met3", "met4")
+    label(cell, "met4", 0.0, -2.3, "tank_n")
+    for x0, x1 in sheets["tank_p"]:
+        box(cell, "met3", x0, -6.6, x1, -0.05)
+        stack(cell, x0, -6.6, x1, -4.4, "met3", "met4")
+    outer_x0, outer_x1 = sheets["tank_p"][0][0], sheets["tank_p"][1][1]
+    box(cell, "met4", outer_x0, -6.6, outer_x1, -4.4)
+    label(cell, "met4", 0.0, -5.5, "tank_p")
+
+    # WELL
+    box(cell, "nwell", left.extent[0] - 0.3, -7.0, right.extent[2] + 0.3, finger_w + 0.3)
+
 
 # HQ_VCO_CORE
 
+def substrate_tap(cell, x0, x1, y, net):
+    """p+ substrate tap row from x0 to x1 with its lower edge at y, strapped in met1 and labelled."""
+    box(cell, "tap", x0, y, x1, y + TAP)
+    box(cell, "psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP + 0.125)
+    cuts(cell, "licon", x0 + 0.12, y + 0.12, x1 - 0.12, y + TAP - 0.12)
+    li = box(cell, "li", x0 + 0.04, y + 0.12, x1 - 0.04, y + TAP - 0.12)
+    cuts(cell, "mcon", li[0] + 0.06, li[1], li[2] - 0.06, li[3])
+    strap = box(cell, "met1", x0, li[1] - 0.03, x1, li[3] + 0.03)
+    label(cell, "met1", *center(strap), net)
+    return strap
+
+
+def end_tie(cell, low, x, bus):
+    """met1 riser at x from a body bar up to a met2 bus, with via1 into the bus."""
+    box(cell, "met1", x - 0.3, low[1], x + 0.3, bus[3])
+    box(cell, "met1", min(x, low[0]), low[1], max(x, low[2]), low[3])
+    box(cell, "met2", min(x - 0.3, bus[0]), bus[1], max(x + 0.3, bus[2]), bus[3])
+    cuts(cell, "via1", x - 0.3 + 0.085, bus[1] + 0.085, x + 0.3 - 0.085, bus[3] - 0.085)
+
+
+def draw_hq_vco_core(cell):
+    # PAIR
+    # A B | B A about x = 0, where A is xmp1 (drain tank_p, gate tank_n) and B is xmp2
+    fingers, finger_w, gap = 16, 15.0, 1.5
+    strips = fingers + 3
+    span = strips * SD + (strips - 1) * 0.15
+    places = [(-gap / 2 - 2 * span - gap, "tank_p", "tank_n"), (-gap / 2 - span, "tank_n", "tank_p"),
+              (gap / 2, "tank_n", "tank_p"), (gap / 2 + span + gap, "tank_p", "tank_n")]
+    pair = []
+    for x, drain, gate in places:
+        device = mos(cell, x, 0.0, "pfet", fingers * finger_w, 0.15, alternate("cs", drain, fingers),
+                     gate, "cs", dummy=True, bus=1.5, order=["cs", "tank_p", "tank_n"], well=False)
+        pair.append((drain, gate, device))
+    first, last = pair[0][2], pair[-1][2]
+    rails = {}
+    for net in ("tank_p", "tank_n", "cs"):
+        rail = first.buses[net]
+        rails[net] = box(cell, "met2", rail[0], rail[1], last.buses[net][2], rail[3])
+    for (_, _, device), (_, _, following) in zip(pair, pair[1:]):
+        box(cell, "met1", device.body[2], device.body[1], following.body[0], device.body[3])
+    box(cell, "nwell", first.extent[0] - 0.2, first.extent[1] - 0.18, last.extent[2] + 0.2, first.extent[3] + 0.18)
+
+    # CROSS-COUPLING
+    # Each gate bar is widened and stacked up to met3, and one met3 riser at the group's outer
+    # edge lands on the opposite rail. Risers rather than sheets keep the tank off the
+    # interleaved source straps below; the two inner groups share one riser on the axis.
+    bars = []
+    for drain, gate, device in pair:
+        bars.append(stack(cell, device.gate[0], -0.70, device.gate[2], -0.05, "met1", "met3"))
+    risers = [("tank_n", bars[0][0], bars[0][0] + 1.0), ("tank_p", bars[1][2] - 0.6, bars[2][0] + 0.6),
+              ("tank_n", bars[3][2] - 1.0, bars[3][2])]
+    # risers stop 0.1 short of their rail's top, 0.4 from the wide cs sheet above
+    for gate, x0, x1 in risers:
+        rail = rails[gate]
+        box(cell, "met3", x0, -0.70, x1, rail[3] - 0.1)
+        cuts(cell, "via2", x0 + 0.085, rail[1] + 0.085, x1 - 0.085, rail[3] - 0.185)
+    label(cell, "met2", 0.0, center(rails["tank_p"])[1], "tank_p")
+    label(cell, "met2", 0.0, center(rails["tank_n"])[1], "tank_n")
+    label(cell, "met2", 0.0, center(rails["cs"])[1], "cs")
+
+    # PAIR BODY TO CS
+    # the pair's well sits on its common source, tied at both ends of the row
+    end_tie(cell, first.body, first.extent[0] - 0.8, rails["cs"])
+    end_tie(cell, last.body, last.extent[2] + 0.8, rails["cs"])
+
+    # TAIL
+    # two mirrored halves of 60 fingers above the pair
+    tail_y = rails["tank_n"][3] + 1.7
+    tail_fingers = 60
+    strips = tail_fingers + 3
+    span = strips * SD + (strips - 1) * 0.25
+    tail = []
+    for x in (-gap / 2 - span, gap / 2):
+        tail.append(mos(cell, x, tail_y, "pfet", tail_fingers * 10.0, 0.25, alternate("vdd", "cs", tail_fingers),
+                        "pbias", "vdd", dummy=True, bus=1.5, order=["cs", "vdd"], well=False))
+    left, right = tail
+    tail_cs = box(cell, "met2", left.buses["cs"][0], left.buses["cs"][1], right.buses["cs"][2], left.buses["cs"][3])
+    vdd = box(cell, "met2", left.buses["vdd"][0], left.buses["vdd"][1], right.buses["vdd"][2], left.buses["vdd"][3])
+    gate = box(cell, "met1", left.gate[0], left.gate[1], right.gate[2], left.gate[3])
+    box(cell, "met1", left.body[2], left.body[1], right.body[0], left.body[3])
+    end_tie(cell, left.body, left.extent[0] - 0.8, vdd)
+    end_tie(cell, right.body, right.extent[2] + 0.8, vdd)
+    box(cell, "nwell", left.extent[0] - 0.2, left.extent[1] - 0.18, right.extent[2] + 0.2, left.extent[3] + 0.18)
+    label(cell, "met2", 0.0, center(vdd)[1], "vdd")
+    label(cell, "met1", 0.0, center(gate)[1], "pbias")
+
+    # TAIL TO CS
+    # The cs rail, nearest the pair so that both drains' straps run beside cs straps for the same
+    # length, leaves past both ends of the tank rails. Two met3 straps climb from there to a
+    # sheet over the tail, which lands on the tail's cs bus.
+    rail = rails["cs"]
+    sheet_bottom = rails["tank_n"][3] + 0.5
+    ends = []
+    for side, edge in ((-1, first.extent[0] - 2.0), (1, last.extent[2] + 2.0)):
+        x0, x1 = sorted((edge, edge + side * 2.0))
+        box(cell, "met2", min(x0, rail[0]), rail[1], max(x1, rail[2]), rail[3])
+        box(cell, "met3", x0, rail[1], x1, sheet_bottom)
+        cuts(cell, "via2", x0 + 0.085, rail[1] + 0.085, x1 - 0.085, rail[3] - 0.085)
+        ends.append((x0, x1))
+    x0, x1 = ends[0][0], ends[1][1]
+    box(cell, "met3", x0, sheet_bottom, x1, tail_cs[3])
+    cuts(cell, "via2", max(x0, tail_cs[0]) + 0.085, tail_cs[1] + 0.085, min(x1, tail_cs[2]) - 0.085, tail_cs[3] - 0.085)
+
+    # SUBSTRATE
+    substrate_tap(cell, first.extent[0] - 1.2, last.extent[2] + 1.2, first.extent[1] - 2.0, "vss")
+
 
 # HQ_BIAS
+
+# every device in one row, the pFETs gathered at the end under one well, and the enb inverter and
+# its loads on either side of that boundary so that the weakly driven enb stays short:
+# name, kind, w, l, strip nets from left to right, gate, body
+BIAS_ROW = [
+    ("xmrgn", "nfet", 1, 0.15, ["vss", "rngb"], "range", "vss"),
+    ("xmr0n2", "nfet", 1, 0.15, ["vss", "x1"], "en", "vss"),
+    ("xmr0n1", "nfet", 1, 0.15, ["x1", "r0on"], "rngb", "vss"),
+    ("xmr0in", "nfet", 1, 0.15, ["vss", "r0en"], "r0on", "vss"),
+    ("xmsw", "nfet", 20, 0.15, alternate("vss", "sdio", 4), "en", "vss"),
+    ("xmdio", "nfet", 10, 1.0, alternate("sdio", "ibias", 2), "ibias", "vss"),
+    ("xmpgn", "nfet", 40, 0.15, alternate("nbias", "ibias", 4), "en", "vss"),
+    ("xmta", "nfet", 14, 1.0, alternate("vss", "pref", 2), "nbias", "vss"),
+    ("xmtb", "nfet", 2.9, 1.0, alternate("vss", "prb", 2), "nbias", "vss"),
+    ("xmtbs", "nfet", 6, 0.15, alternate("prb", "pref", 2), "r0en", "vss"),
+    ("xmc0", "nfet", 0.6, 1.0, ["vss", "pc0"], "nbias", "vss"),
+    ("xmc0s", "nfet", 1, 0.15, ["pc0", "pref"], "code0", "vss"),
+    ("xmc1", "nfet", 1.2, 1.0, alternate("vss", "pc1", 2), "nbias", "vss"),
+    ("xmc1s", "nfet", 1, 0.15, ["pc1", "pref"], "code1", "vss"),
+    ("xmc2", "nfet", 2.4, 1.0, alternate("vss", "pc2", 4), "nbias", "vss"),
+    ("xmc2s", "nfet", 2, 0.15, ["pc2", "pref"], "code2", "vss"),
+    ("xmc3", "nfet", 4.8, 1.0, alternate("vss", "pc3", 8), "nbias", "vss"),
+    ("xmc3s", "nfet", 4, 0.15, ["pc3", "pref"], "code3", "vss"),
+    ("xmrn", "nfet", 12.8, 1.0, alternate("vss", "pr", 2), "nbias", "vss"),
+    ("xrf", "res", 0.35, 2.0, ["pref", "pbias"], None, "vss"),
+    ("xmrep", "nfet", 324, 0.15, alternate("vss", "vclk", 24), "vclk", "vss"),
+    ("xmvoff", "nfet", 1, 0.15, ["vss", "vclk"], "enb", "vss"),
+    ("xmoff", "nfet", 4, 0.15, ["vss", "nbias"], "enb", "vss"),
+    ("xmenn", "nfet", 1, 0.15, ["vss", "enb"], "en", "vss"),
+    ("xmenp", "pfet", 2, 0.15, ["vdd", "enb"], "en", "vdd"),
+    ("xmpgp", "pfet", 40, 0.15, alternate("nbias", "ibias", 4), "enb", "vdd"),
+    ("xmrgp", "pfet", 2, 0.15, ["vdd", "rngb"], "range", "vdd"),
+    ("xmr0p1", "pfet", 1, 0.15, ["vdd", "r0on"], "rngb", "vdd"),
+    ("xmr0p2", "pfet", 1, 0.15, ["vdd", "r0on"], "en", "vdd"),
+    ("xmr0ip", "pfet", 2, 0.15, ["vdd", "r0en"], "r0on", "vdd"),
+    ("xmpoff", "pfet", 1, 0.15, ["vdd", "pref"], "en", "vdd"),
+    ("xmpref", "pfet", 40, 0.25, alternate("vdd", "pref", 4), "pref", "vdd"),
+    ("xmpoff2", "pfet", 4, 0.15, ["vdd", "pbias"], "en", "vdd"),
+    ("xmproff", "pfet", 1, 0.15, ["vdd", "pr"], "en", "vdd"),
+    ("xmrp", "pfet", 16, 0.25, alternate("vdd", "pr", 2), "pr", "vdd"),
+    ("xmrm", "pfet", 48, 0.25, alternate("vdd", "vclk", 4), "pr", "vdd"),
+]
+
+# horizontal met4 tracks above the row, lowest first; pbias and vdd run on into the filter MIM
+# en and enb are the only nets that switch, so each runs between quiet tracks and away from the bias lines,
+# and the weakly driven enb runs low to keep its risers short
+BIAS_TRACKS = ["pbias", "vdd", "enb", "vss", "pref", "prb", "pc0", "pc1", "pc2", "pc3", "nbias", "ibias", "sdio", "pr",
+               "vclk", "x1", "r0on", "r0en", "range", "rngb", "code0", "code1", "code2", "en", "code3"]
+BIAS_PORTS = ["vdd", "vss", "en", "range", "code0", "code1", "code2", "code3", "ibias", "pbias", "nbias", "vclk",
+              "pref"]
+RISER = 0.8          # riser pitch in the slot to the right of each device
+
+
+def draw_hq_bias(cell):
+    # ROW
+    # Each device's buses, gate bar and body bar run right into a slot beside it, where one
+    # met3 riser a net climbs to that net's met4 track above the row.
+    risers = {}
+    pfets = []
+    x = 0.0
+    for name, kind, w, l, nets, gate, body in BIAS_ROW:
+        if kind == "res":
+            heads = poly_res(cell, x + RES_HEAD, 2.0, w, l, horizontal=True)
+            for head, net in zip(heads, nets):
+                point = center(head)
+                via(cell, point[0], point[1], "met1", "met3")
+                risers.setdefault(net, []).append(point)
+            x += l + 2 * RES_HEAD + 3.0
+            continue
+        device = mos(cell, x, 0.0, kind, w, l, nets, gate, body, well=False)
+        if kind == "pfet":
+            pfets.append(device.extent)
+        terminals = [(gate, device.gate, "met1")]
+        terminals += [(net, rect, "met2") for net, rect in device.buses.items()]
+        terminals.append((body, device.body, "met1"))
+        slot = device.extent[2] + 0.6
+        column = {}
+        for net, rect, metal in terminals:
+            if net not in column:
+                column[net] = slot + RISER * len(column)
+            riser_x = column[net]
+            box(cell, metal, rect[2] - 0.1, rect[1], riser_x + 0.25, rect[3])
+            via(cell, riser_x, center(rect)[1], metal, "met3")
+            risers.setdefault(net, []).append((riser_x, center(rect)[1]))
+        x = slot + RISER * len(column) + 1.2
+    row_end = x
+
+    # PFET WELL
+    # the pFETs close the row, all with their bodies on vdd, so they share one well
+    box(cell, "nwell", pfets[0][0] - 0.6, pfets[0][1] - 0.18, row_end - 0.6, max(e[3] for e in pfets) + 0.18)
+
+    # TRACKS
+    floor = max(y for points in risers.values() for _, y in points) + 1.5
+    track_y = {net: floor + 0.5 + i for i, net in enumerate(BIAS_TRACKS)}
+    for net, points in risers.items():
+        level = track_y[net]
+        for riser_x in sorted({px for px, _ in points}):
+            low = min(py for px, py in points if px == riser_x)
+            wire(cell, "met3", [(riser_x, low), (riser_x, level)], 0.4)
+            via(cell, riser_x, level, "met3", "met4")
+        xs = [px for px, _ in points]
+        wire(cell, "met4", [(min(xs), level), (max(xs), level)], 0.6)
+        if net in BIAS_PORTS:
+            label(cell, "met4", min(xs), level, net)
+
+    # PBIAS FILTER MIM
+    # top plate on pbias, whose track runs into it; bottom plate on vdd through a short met3 stub
+    mim_x = row_end + 2.0
+    plate = mim(cell, mim_x, floor, 7.0, 7.0)
+    pbias_end = max(px for px, _ in risers["pbias"])
+    wire(cell, "met4", [(pbias_end, track_y["pbias"]), (mim_x + 1.0, track_y["pbias"])], 0.6)
+    vdd_end = max(px for px, _ in risers["vdd"])
+    stub = mim_x - 1.2
+    wire(cell, "met4", [(vdd_end, track_y["vdd"]), (stub, track_y["vdd"])], 0.6)
+    via(cell, stub, track_y["vdd"], "met3", "met4")
+    wire(cell, "met3", [(stub, track_y["vdd"]), (mim_x, track_y["vdd"])], 0.6)
 
 
 # OUTPUT
