@@ -51,6 +51,7 @@ cl270n out270_n 0 40f
 + v(out180_p) v(out180_n) v(out270_p) v(out270_n)
 
 .control
+set numdgt=12
 * the clock bias settles behind 3.6 kohm and 1.6 pF (tau 6 ns), so the window opens at 40 ns
 tran 2p 52n 40n 2p
 let tank = v(tank_p) - v(tank_n)

@@ -4,6 +4,7 @@ hq tuning: bank code search and varactor span in both ranges
 .save v(tank_p) v(tank_n)
 
 .control
+set numdgt=12
 foreach r 0 1
   if $r = 0
     set band = low
