@@ -971,7 +971,7 @@ def draw_hq_varactor(cell):
 
 # HQ_VCO_CORE
 
-def substrate_tap(cell, x0, x1, y, net):
+def tap_row(cell, x0, x1, y, net):
     """p+ substrate tap row from x0 to x1 with its lower edge at y, strapped in met1 and labelled."""
     box(cell, "tap", x0, y, x1, y + TAP)
     box(cell, "psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP + 0.125)
@@ -1075,7 +1075,7 @@ def draw_hq_vco_core(cell):
     cuts(cell, "via2", max(x0, tail_cs[0]) + 0.085, tail_cs[1] + 0.085, min(x1, tail_cs[2]) - 0.085, tail_cs[3] - 0.085)
 
     # SUBSTRATE
-    substrate_tap(cell, first.extent[0] - 1.2, last.extent[2] + 1.2, first.extent[1] - 2.0, "vss")
+    tap_row(cell, first.extent[0] - 1.2, last.extent[2] + 1.2, first.extent[1] - 2.0, "vss")
 
 
 # HQ_BIAS
