@@ -1104,7 +1104,7 @@ BIAS_ROW = [
     ("xmc3s", "nfet", 4, 0.15, ["pc3", "pref"], "code3", "vss"),
     ("xmrn", "nfet", 12.8, 1.0, alternate("vss", "pr", 2), "nbias", "vss"),
     ("xrf", "res", 0.35, 2.0, ["pref", "pbias"], None, "vss"),
-    ("xmrep", "nfet", 324, 0.15, alternate("vss", "vclk", 24), "vclk", "vss"),
+    ("xmrep", "nfet", 216, 0.15, alternate("vss", "vclk", 16), "vclk", "vss"),
     ("xmvoff", "nfet", 1, 0.15, ["vss", "vclk"], "enb", "vss"),
     ("xmoff", "nfet", 4, 0.15, ["vss", "nbias"], "enb", "vss"),
     ("xmenn", "nfet", 1, 0.15, ["vss", "enb"], "en", "vss"),
