@@ -805,7 +805,7 @@ def draw_hq_capbank(cell):
 
     # TRIM
     # crossed pair: each unit's top plate goes to its own side and its bottom plate to the other
-    size = 9.9
+    size = 3.3
     bottom = bits[-1]["top"] + 4.0
     for side, tank, other in ((-1, "tank_p", "tank_n"), (1, "tank_n", "tank_p")):
         x0 = -1.5 - size if side < 0 else 1.5
@@ -838,12 +838,12 @@ def draw_hq_rangebank(cell):
     left, right = switch_pair(cell, 0, 32, 12.0, "sp", "sn", "gate")
 
     # MIM PAIRS
-    unit = 22.0
+    unit, length = 22.0, 24.8
     bottom = 17.0
     for side, x0, net in ((-1, -1.5 - unit, "tank_p"), (1, 1.5, "tank_n")):
-        plate = box(cell, "met3", x0 - 0.2, bottom - 0.2, x0 + unit + 0.2, bottom + 2 * unit + 1.2)
-        first = mim(cell, x0, bottom, unit, unit, plate=0)
-        second = mim(cell, x0, bottom + unit + 1.0, unit, unit, plate=0)
+        plate = box(cell, "met3", x0 - 0.2, bottom - 0.2, x0 + unit + 0.2, bottom + 2 * length + 1.2)
+        first = mim(cell, x0, bottom, unit, length, plate=0)
+        second = mim(cell, x0, bottom + length + 1.0, unit, length, plate=0)
         box(cell, "met4", first["top"][0], first["top"][3], first["top"][2], second["top"][1])
         label(cell, "met4", *center(first["top"]), net)
         # plate reaches down over both buses of its half, with vias into the lower one only

@@ -79,7 +79,7 @@ xr3n s3n cb3 vss sky130_fd_pr__res_high_po w=0.35 l=22
 
 * TRIM
 * crossed pair of differential MIMs, so each tank node carries one bottom plate
-xct1 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
-xct2 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=9.9 l=9.9
+xct1 tank_p tank_n sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+xct2 tank_n tank_p sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
 
 .ends hq_capbank

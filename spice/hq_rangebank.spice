@@ -8,11 +8,11 @@ xmi2p pull gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.
 xmi2n pull gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
 
 * SWITCHED MIM
-* two 22 um plates a side for a 1.6 pF range step
-xcp1 tank_p sp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcp2 tank_p sp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcn1 tank_n sn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcn2 tank_n sn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* two 22 by 24.8 um plates a side, a 1.7 pF range step once extracted
+xcp1 tank_p sp sky130_fd_pr__cap_mim_m3_1 w=22 l=24.8
+xcp2 tank_p sp sky130_fd_pr__cap_mim_m3_1 w=22 l=24.8
+xcn1 tank_n sn sky130_fd_pr__cap_mim_m3_1 w=22 l=24.8
+xcn2 tank_n sn sky130_fd_pr__cap_mim_m3_1 w=22 l=24.8
 * 768 um across the pair gives Q near 100 at 1.86 GHz
 xsa sp gate sn vss sky130_fd_pr__nfet_01v8 w=384 l=0.15 nf=32 ad=55.68 as=59.16 pd=9.28 ps=33.86
 xsb sn gate sp vss sky130_fd_pr__nfet_01v8 w=384 l=0.15 nf=32 ad=55.68 as=59.16 pd=9.28 ps=33.86
