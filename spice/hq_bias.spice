@@ -28,20 +28,20 @@ xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.
 
 * VCO TAIL REFERENCE
 * The reference rises with the bank code, so the tank amplitude holds as the inductor's Rp falls with frequency.
-* nbias legs at about 10 uA per um: 136 uA always, 30 uA more in range 0, 5.4 uA per code step
-* Every code and range leg is one finger. In 0.6 um fingers the code legs lost a quarter of
-* their current at ss_cold against ff_hot, which widened the amplitude spread at codes 14 and 15.
-xmta pref nbias vss vss sky130_fd_pr__nfet_01v8 w=13.6 l=1 nf=2 ad=1.97 as=3.94 pd=0.58 ps=14.76
+* nbias legs at about 10 uA per um: 128 uA always, 30 uA more in range 0, 5.6 uA per code step
+* Every code and range leg is one finger. In 0.6 um fingers the code legs varied 1.6 times from
+* ss_cold to ff_hot against 1.2 times for the fixed leg, which widened the spread at code 15.
+xmta pref nbias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.86 as=3.71 pd=0.58 ps=13.96
 xmtb prb nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
 xmtbs pref r0en prb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 * each code switch sits at its leg's drain and drops a few mV at most
-xmc0 pc0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.54 l=1 ad=0.16 as=0.16 pd=1.12 ps=1.12
+xmc0 pc0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.16 as=0.16 pd=1.14 ps=1.14
 xmc0s pref code0 pc0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmc1 pc1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.08 l=1 ad=0.31 as=0.31 pd=1.66 ps=1.66
+xmc1 pc1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=1 ad=0.32 as=0.32 pd=1.70 ps=1.70
 xmc1s pref code1 pc1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1.58 ps=1.58
-xmc2 pc2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.16 l=1 ad=0.63 as=0.63 pd=2.74 ps=2.74
+xmc2 pc2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.65 as=0.65 pd=2.82 ps=2.82
 xmc2s pref code2 pc2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xmc3 pc3 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.32 l=1 ad=1.25 as=1.25 pd=4.90 ps=4.90
+xmc3 pc3 nbias vss vss sky130_fd_pr__nfet_01v8 w=4.48 l=1 ad=1.30 as=1.30 pd=5.06 ps=5.06
 xmc3s pref code3 pc3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 * pFET diode: the VCO tail is 30 of these at the same length
 xmpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 nf=4 ad=5.80 as=8.70 pd=1.16 ps=21.74
