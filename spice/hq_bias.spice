@@ -18,11 +18,10 @@ xmr0in r0en r0on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=1
 xmdio ibias ibias sdio vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.90 pd=0.58 ps=11.16
 * The enable switch sits under the diode, where its gate sees the whole supply even at 1.62 V.
 xmsw sdio en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.90 as=4.35 pd=1.16 ps=11.74
-* At ss_cold both halves see under 0.9 V of drive, and at 40 um each the pass gate and the
-* buffer tail gates on nbias settled with a time constant near 40 ns. 160 um brings the VCO
-* tail within 1% of its final value 50 ns after enable.
-xmpgn ibias en nbias vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=16 ad=23.20 as=26.10 pd=4.64 ps=25.22
-xmpgp ibias enb nbias vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=16 ad=23.20 as=26.10 pd=4.64 ps=25.22
+* wide pass gate, because at ss_cold both halves see under 0.9 V of drive
+* Wider halves settle nbias sooner but leak into it once en falls (disabled_current at ff_hot).
+xmpgn ibias en nbias vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.80 as=8.70 pd=1.16 ps=21.74
+xmpgp ibias enb nbias vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=5.80 as=8.70 pd=1.16 ps=21.74
 * strong enough to empty the buffer tail gates within a few ns of en falling
 xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
