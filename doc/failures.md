@@ -11,7 +11,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 - **Power over 36 mW at typical.** The tail-less latches draw more than their bias current once the tank swings fully (4.9 mA for the pair of latches at 0.5 V per side, against 2.5 mA budgeted), and the whole circuit took 37.1 mW in range 0. The clock replica density was lowered (xmrep from 108 um to 324 um at the same current), the range 0 tail was reduced from 9.0 to 8.4 mA, and the buffer tails from 80 um to 72 um. Power is now 33.6 mW in range 0.
 - **Tail fixed per range overdrove the tank at low codes.** With the tail switched by range alone, the tank reached 597 to 678 mV per side at code 0 and vctrl 1.5 V, with 2.53 V on an off range switch and 2.16 V on the varactor oxide, because the inductor's Rp rises with frequency. hq_bias now takes code0 to code3 and feeds the tail reference from binary-weighted nbias legs (0.6, 1.2, 2.4 and 4.8 um at 1 um) switched by the code bits, on top of a fixed leg and the range 0 leg. At tt the tail is 5.4 and 7.6 mA at codes 0 and 15 in range 0, and 4.6 and 6.8 mA in range 1, so the code-15 tail came down from 8.4 and 7.2 mA (tail currents from a copy of the stress deck at commit c13d0a4 with an ammeter in the tail, vctrl 0.9 V).
 - **Tail legs balanced between ss_cold and ff_hot.** The least amplitude falls at ss_cold and the highest positive peak at ff_hot, both at codes 14 and 15, and the corner spread of the tail (5.6 against 8.9 mA at code 15) leaves only a few percent between the 300 mV and 550 mV bounds. Three settings were tried. A 126 uA fixed leg and a 35 uA range leg met every stress row on the rig of that time (303 mV least, 524 mV peak), and 131 uA and 36 uA gave 314 mV and 535 mV there, but the whole circuit at ss_cold, range 1, gave 292 mV (row tank_amplitude) because the rig was wrong (see the tank rig note under VCO and tank). With the rig mended, 140 uA and 29 uA give 308 mV in the whole circuit and a 537 mV peak on the rig (signoff sim of the top and stress benches, commit c13d0a4).
-- **nbias slow behind its pass gate.** At ss_cold both halves of the 40 um pass gate between ibias and nbias see under 0.9 V of drive, and the four buffer tails hang on nbias, so nbias settled with a time constant near 40 ns and the VCO tail rose through the top bench's 60 to 80 ns window. The enb inverter was not the main cause. In hand runs of the bias bench deck on the extracted block, with four buffer tails on nbias, at ss_cold, code 15 and range 0, the tail was 5.59 mA at 60 ns and 5.90 mA at 80 ns against 6.23 mA at 140 ns (commit ebc9e38). A pass gate of 160 um a half, an enb inverter of 4 and 2 um for the larger gate and a 1 kohm pbias filter (tau 2.5 ns, a 60 MHz pole against ripple at 4.2 GHz) gave 6.19 mA at 60 ns and 6.23 mA at 80 ns (commit b403a4a). The wide pass gate, however, leaks into nbias once en falls, and disabled_current rose to 13.47 uA at ff_hot against 10 uA (signoff sim of the enable bench, commit 11576b9). In hand runs of the bias_off deck at ff_hot on the schematic block, over the enable bench's window, the block drew 5.30, 6.84 and 9.53 uA with 40, 80 and 160 um halves, so the pass gate went back to 40 um and the stronger enb inverter and the 1 kohm filter stay (commit e5d016a). On the schematic at ss_cold, code 15 and range 0, the tail is then 5.87 mA at 60 ns and 6.08 mA at 80 ns against 6.26 mA settled.
+- **nbias slow behind its pass gate.** At ss_cold both halves of the 40 um pass gate between ibias and nbias see under 0.9 V of drive, and the four buffer tails hang on nbias, so nbias settled with a time constant near 40 ns and the VCO tail rose through the top bench's 60 to 80 ns window. The enb inverter was not the main cause. In hand runs of the bias bench deck on the extracted block, with four buffer tails on nbias, at ss_cold, code 15 and range 0, the tail was 5.59 mA at 60 ns and 5.90 mA at 80 ns against 6.23 mA at 140 ns (commit ebc9e38). A pass gate of 160 um a half, an enb inverter of 4 and 2 um for the larger gate and a 1 kohm pbias filter (tau 2.5 ns, a 60 MHz pole against ripple at 4.2 GHz) gave 6.19 mA at 60 ns and 6.23 mA at 80 ns (commit b403a4a). The wide pass gate, however, leaks into nbias once en falls, and disabled_current rose to 13.47 uA at ff_hot against 10 uA (signoff sim of the enable bench, commit 11576b9). In hand runs of the bias_off deck at ff_hot on the schematic block, over the enable bench's window, the block drew 5.30, 6.84 and 9.53 uA with 40, 80 and 160 um halves, so the pass gate went back to 40 um and the stronger enb inverter and the 1 kohm filter stay. disabled_current is then 8.45 uA at ff_hot (enable bench, commit e5d016a). On the schematic at ss_cold, code 15 and range 0, the tail is then 5.87 mA at 60 ns and 6.08 mA at 80 ns against 6.26 mA settled.
 - **Code legs spread more over the corners than the fixed leg.** Drawn in 0.6 um fingers, the code legs varied 1.6 times from ss_cold to ff_hot against 1.2 times for the fixed leg, so the code-15 tail spread 1.32 times against 1.19 at code 0 (same hand runs, commit b403a4a). Each code and range leg is now one finger, which gives about 1.2 at every code.
 - **Amplitude window after re-centring the bands.** The higher frequency at every code raised Rp, so the peaks rose past 550 mV while the least amplitude rose well clear of 300 mV. Each try below is a `signoff sim` of the stress bench at ss_cold and ff_hot over its twelve cases.
 
