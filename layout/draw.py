@@ -805,7 +805,7 @@ def draw_hq_capbank(cell):
 
     # TRIM
     # crossed pair: each unit's top plate goes to its own side and its bottom plate to the other
-    size = 9.9
+    size = 3.3
     bottom = bits[-1]["top"] + 4.0
     for side, tank, other in ((-1, "tank_p", "tank_n"), (1, "tank_n", "tank_p")):
         x0 = -1.5 - size if side < 0 else 1.5
@@ -838,12 +838,12 @@ def draw_hq_rangebank(cell):
     left, right = switch_pair(cell, 0, 32, 12.0, "sp", "sn", "gate")
 
     # MIM PAIRS
-    unit = 22.0
+    unit, length = 22.0, 24.8
     bottom = 17.0
     for side, x0, net in ((-1, -1.5 - unit, "tank_p"), (1, 1.5, "tank_n")):
-        plate = box(cell, "met3", x0 - 0.2, bottom - 0.2, x0 + unit + 0.2, bottom + 2 * unit + 1.2)
-        first = mim(cell, x0, bottom, unit, unit, plate=0)
-        second = mim(cell, x0, bottom + unit + 1.0, unit, unit, plate=0)
+        plate = box(cell, "met3", x0 - 0.2, bottom - 0.2, x0 + unit + 0.2, bottom + 2 * length + 1.2)
+        first = mim(cell, x0, bottom, unit, length, plate=0)
+        second = mim(cell, x0, bottom + length + 1.0, unit, length, plate=0)
         box(cell, "met4", first["top"][0], first["top"][3], first["top"][2], second["top"][1])
         label(cell, "met4", *center(first["top"]), net)
         # plate reaches down over both buses of its half, with vias into the lower one only
@@ -1091,24 +1091,24 @@ BIAS_ROW = [
     ("xmsw", "nfet", 20, 0.15, alternate("vss", "sdio", 4), "en", "vss"),
     ("xmdio", "nfet", 10, 1.0, alternate("sdio", "ibias", 2), "ibias", "vss"),
     ("xmpgn", "nfet", 40, 0.15, alternate("nbias", "ibias", 4), "en", "vss"),
-    ("xmta", "nfet", 14, 1.0, alternate("vss", "pref", 2), "nbias", "vss"),
-    ("xmtb", "nfet", 2.9, 1.0, alternate("vss", "prb", 2), "nbias", "vss"),
+    ("xmta", "nfet", 12.8, 1.0, alternate("vss", "pref", 2), "nbias", "vss"),
+    ("xmtb", "nfet", 3.0, 1.0, ["vss", "prb"], "nbias", "vss"),
     ("xmtbs", "nfet", 6, 0.15, alternate("prb", "pref", 2), "r0en", "vss"),
-    ("xmc0", "nfet", 0.6, 1.0, ["vss", "pc0"], "nbias", "vss"),
+    ("xmc0", "nfet", 0.56, 1.0, ["vss", "pc0"], "nbias", "vss"),
     ("xmc0s", "nfet", 1, 0.15, ["pc0", "pref"], "code0", "vss"),
-    ("xmc1", "nfet", 1.2, 1.0, alternate("vss", "pc1", 2), "nbias", "vss"),
+    ("xmc1", "nfet", 1.12, 1.0, ["vss", "pc1"], "nbias", "vss"),
     ("xmc1s", "nfet", 1, 0.15, ["pc1", "pref"], "code1", "vss"),
-    ("xmc2", "nfet", 2.4, 1.0, alternate("vss", "pc2", 4), "nbias", "vss"),
+    ("xmc2", "nfet", 2.24, 1.0, ["vss", "pc2"], "nbias", "vss"),
     ("xmc2s", "nfet", 2, 0.15, ["pc2", "pref"], "code2", "vss"),
-    ("xmc3", "nfet", 4.8, 1.0, alternate("vss", "pc3", 8), "nbias", "vss"),
+    ("xmc3", "nfet", 4.48, 1.0, ["vss", "pc3"], "nbias", "vss"),
     ("xmc3s", "nfet", 4, 0.15, ["pc3", "pref"], "code3", "vss"),
     ("xmrn", "nfet", 12.8, 1.0, alternate("vss", "pr", 2), "nbias", "vss"),
-    ("xrf", "res", 0.35, 2.0, ["pref", "pbias"], None, "vss"),
+    ("xrf", "res", 0.35, 1.0, ["pref", "pbias"], None, "vss"),
     ("xmrep", "nfet", 216, 0.15, alternate("vss", "vclk", 16), "vclk", "vss"),
     ("xmvoff", "nfet", 1, 0.15, ["vss", "vclk"], "enb", "vss"),
     ("xmoff", "nfet", 4, 0.15, ["vss", "nbias"], "enb", "vss"),
-    ("xmenn", "nfet", 1, 0.15, ["vss", "enb"], "en", "vss"),
-    ("xmenp", "pfet", 2, 0.15, ["vdd", "enb"], "en", "vdd"),
+    ("xmenn", "nfet", 2, 0.15, ["vss", "enb"], "en", "vss"),
+    ("xmenp", "pfet", 4, 0.15, ["vdd", "enb"], "en", "vdd"),
     ("xmpgp", "pfet", 40, 0.15, alternate("nbias", "ibias", 4), "enb", "vdd"),
     ("xmrgp", "pfet", 2, 0.15, ["vdd", "rngb"], "range", "vdd"),
     ("xmr0p1", "pfet", 1, 0.15, ["vdd", "r0on"], "rngb", "vdd"),
