@@ -46,8 +46,8 @@ Findings of the plan review
    * - DR6
      - With Q-50 switches extracted finger by finger, the whole-circuit run at ss_cold would take about 50 minutes.
      - major
-     - Wide devices are few multi-finger instances, the pbias filter settles in about 5 ns, and the top run ends at 80 ns.
-     - Run times recorded in the README: 25 s for the longest single run, under 2 minutes for the whole sign-off run on 8 cores.
+     - Wide devices are few multi-finger instances, the pbias filter settles in a few nanoseconds, and the top run ends at 80 ns.
+     - Run times of run R2 in the README, on the extracted leaves: the whole-circuit bench at ss_cold takes about 3 minutes a range alone, and R2 took 146.5 min of CPU time and 33.5 min of wall time on 8 cores that it shared with other runs for most of its length, so the 30-minute aim is not shown on an idle machine.
    * - DR7
      - 41 mS at ss_cold needs about 450 um of pair width, which is 0.43 to 0.55 pF per side against the 0.35 pF budgeted.
      - minor
@@ -56,8 +56,8 @@ Findings of the plan review
    * - DR8
      - Clock devices of 45 um by 0.15 um load the coupler with about 0.12 pF per side, so a 0.05 pF coupler passes only 42% of the drive.
      - major
-     - The running clock gates load each clock node with about 0.13 pF, so even 0.12 pF of coupling passed only 66%. The coupler is 1.0 pF per side, which passes 87 to 91% of the tank-node amplitude. The divider bench prints the clock amplitude at the gates.
-     - Locked row ``iq_error``, and the project rows ``clock_share`` (met) and ``clock_amplitude`` (on the pending list).
+     - The running clock gates load each clock node with about 0.13 pF, so even 0.12 pF of coupling passed only 66%. The coupler is 1.5 pF per side with 3.6 kohm bias resistors, which passes 91 to 93% of the tank-node amplitude on the extracted leaves. The divider bench prints the clock amplitude at the gates.
+     - Locked row ``iq_error``, and the project rows ``clock_share``, ``clock_amplitude`` and ``divider_margin`` (the divider still divides at 0.225 V per side).
 
 Cases from the second reading
 -----------------------------
@@ -109,7 +109,7 @@ The plan was amended after the first circuit: the tail follows the bank code, en
    * - R3.1
      - The bounds were set on the amplitude, but the tank's positive peak is about 1.15 of it. In range 1 at codes 14 and 15 and ff_hot, a 0.53 V amplitude gives a positive peak near 0.61 V and about 2.50 V on the off range switch. The stress bench ran only code 0, which is the mildest case once the tail follows the code.
      - major
-     - The bounds are on the peaks: positive peak 0.55 V or less, negative peak 0.50 V or less at vctrl 1.5 V, amplitude 0.30 V or more. The reference of the VCO tail gets binary-weighted legs switched by the code bits, so the code-0 tail is about 0.7 of the code-15 tail. The stress bench covers range 1 at codes 0, 14 and 15 and range 0 at codes 0, 14 and 15, each at vctrl 0.3 and 1.5 V.
+     - The bounds are on the peaks: positive peak 0.55 V or less, negative peak 0.50 V or less at vctrl 1.5 V, amplitude 0.30 V or more. The reference of the VCO tail gets binary-weighted legs switched by the code bits, so the code-0 tail is about two thirds of the code-15 tail. The stress bench covers range 1 at codes 0, 14 and 15 and range 0 at codes 0, 14 and 15, each at vctrl 0.3 and 1.5 V.
      - Project rows ``stress_peak_positive``, ``stress_peak_negative``, ``stress_amplitude``, ``stress_switch`` and ``stress_varactor`` at every corner, with ``tank_amplitude``, ``startup`` and ``power`` kept.
    * - R3.2
      - With en low, a reference held by a junction clamp to vdd sits about 0.5 V above vdd at 85 C, and a pFET disconnect would conduct through its own junction into vdd.

@@ -24,62 +24,88 @@ Hunter-Quad is a quadrature clock source for the half-rate receiver of an optica
                      out0   out180      out90   out270     40 fF per side
 ```
 
-Each latch output drives the other latch and two buffers, one of them crossed, so I and Q see exactly the same load. The clock devices are biased from a replica in hq_bias through the coupler's poly resistors, and the bank and range switches are pulled to vdd through poly resistors returned to the inverted control bit. The VCO tail reference is switched with range.
+Each latch output drives the other latch and two buffers, one of them crossed, so I and Q see exactly the same load. The clock devices are biased from a replica in hq_bias through the coupler's poly resistors, and the bank and range switches are pulled to vdd through poly resistors returned to the inverted control bit.
+
+The VCO tail reference follows both the range pin and the bank code. The tank's Rp grows with frequency, so a tail fixed per range would push the tank peaks past the device bounds at low codes. hq_bias therefore feeds the pFET reference from a fixed nbias leg, a range 0 leg and four binary code legs, which gives a code-0 tail of about two thirds of the code-15 tail. With en low every mirror gate is pulled to its off rail, and the IP draws only leakage. The ibias reference is expected from a pFET mirror on the same vdd, as every testbench provides, so the pin can never rise above vdd.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, since no block is drawn yet. All come from run R1, `bash .ci/run` in a clean clone of commit f96f568 (2026-12-23), whose `signoff run signoff/hunter_quad.toml` ended SIGNOFF OPEN. Worst case over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless a corner is named.
+Every leaf is drawn, and each figure below comes from the extraction of every leaf (capacitance only) unless its source says schematic. The assembly is not drawn, so the parents keep their estimated wire loads between the leaves. All figures come from run R2, `bash .ci/run` with an empty HOME in a clean clone of commit 3d3f015 (2026-12-24), in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN. They are the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless a corner is named.
 
-| Figure | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| Q lag behind I, whole circuit from enable | 80 to 100 deg | 89.988 to 90.000 deg | every corner, both ranges | met |
-| Start-up from enable | 100 ns max | 36.5 ns | ss_cold, range 0 | met |
-| Output swing, differential, 40 fF per side | 400 mVpp min | 771 mVpp | ff_hot, range 0 | met |
-| Power | 36 mW max | 33.6 mW (range 0), 31.5 mW (range 1) | tt | met |
-| 2.1 GHz inside the tuning span | 0 MHz min | 45.1 MHz | ff_hot | met |
-| 2.5 GHz inside the tuning span | 0 MHz min | 72.6 MHz | ff_hot | met |
-| Divider ratio, 1.8 to 2.9 GHz in | 1.99 to 2.01 | 1.9997 to 2.0000 | every corner | met |
-| I/Q error, mean plus three sigma, 30 samples | 3 deg max | 1.60 deg | tt, 2.5 GHz | met |
-| I/Q error within 1 degree (stretch) | 1 deg max | 1.60 deg | tt, 2.5 GHz | missed |
-| Phase noise, model | -110 dBc/Hz max | not built | | pending |
-| Model against transistors | 2% max | not built | | pending |
-| Band-select bench, reset, flow | zero failures, slack 0 ns min | not built | | pending |
+| Figure | Limit | Result | Where | Source | Status |
+|---|---|---|---|---|---|
+| Q lag behind I, whole circuit from enable | 80 to 100 deg | 90.029 to 90.047 deg | every corner, both ranges | extraction | met |
+| Start-up from enable | 100 ns max | 40.8 ns | ss_cold, range 0 | extraction | met |
+| Output swing, differential, 40 fF per side | 400 mVpp min | 750 mVpp | ff_hot, range 0 | extraction | met |
+| Power | 36 mW max | 30.5 mW (range 0), 29.4 mW (range 1) | tt | extraction | met |
+| 2.1 GHz inside the tuning span | 0 MHz min | 41.2 MHz | ff_hot | extraction | met |
+| 2.5 GHz inside the tuning span | 0 MHz min | 76.0 MHz | tt | extraction | met |
+| Divider ratio, 1.8 to 2.9 GHz in | 1.99 to 2.01 | 1.9994 to 2.0000 | every corner | extraction | met |
+| I/Q error, mean plus three sigma, 30 samples | 3 deg max | 1.34 deg | tt, 2.1 GHz | extraction | met |
+| I/Q error within 1 degree (stretch) | 1 deg max | 1.34 deg | tt, 2.1 GHz | extraction | missed |
+| Phase noise, model | -110 dBc/Hz max | not built | | | pending |
+| Model against transistors | 2% max | not built | | | pending |
+| Band-select bench, reset, flow | zero failures, slack 0 ns min | not built | | | pending |
 
-The project's own rows:
+The project's own rows on the whole circuit and its benches:
 
-| Figure | Limit | Result | Where | Status |
-|---|---|---|---|---|
-| Tank over output frequency, whole circuit | 1.99 to 2.01 | 1.9998 to 2.0000 | every corner | met |
-| Tank amplitude per side, code 15 | 300 mV min | 367 mV | ss_cold, range 1 | met |
-| Successive output phase steps 0-90-180-270-0 | 80 to 100 deg | 89.988 to 90.014 deg | every corner | met |
-| Step errors out90-out180, out180-out270, out270-out0, 30 samples | 3 deg max | 1.88 deg | tt, 2.5 GHz | met |
-| Varactor reach either side of vctrl 0.9 V | 1 bank step min | 1.70 steps | ff_hot, range 0 | met |
-| Clock share of the tank-node amplitude at the latch gates | 85% min | 87.3% | ff_hot | met |
-| Clock amplitude against 85% of the 0.3 V bench drive | 255 mV min | 242 mV | ff_hot, 2.9 GHz | missed |
-| Tank amplitude per side, code 0, vctrl 1.5 V | 550 mV max | 678 mV | ss_cold, range 1 | missed |
-| Off switch drain to gate, code 0 | 2.45 V max | 2.53 V | ff_hot, range 1 | missed |
-| Varactor gate to channel, code 0, vctrl 1.5 V | 2.0 V max | 2.16 V | ff_hot, range 1 | missed |
+| Figure | Limit | Result | Where | Source | Status |
+|---|---|---|---|---|---|
+| Tank over output frequency, whole circuit | 1.99 to 2.01 | 1.9999 to 2.0000 | every corner | extraction | met |
+| Tank amplitude per side, code 15 | 300 mV min | 327 mV | ss_cold, range 0 | extraction | met |
+| Successive output phase steps 0-90-180-270-0 | 80 to 100 deg | 89.924 to 90.047 deg | every corner | extraction | met |
+| Step errors out90-out180, out180-out270, out270-out0, 30 samples | 3 deg max | 1.56 deg | tt, 2.5 GHz | extraction | met |
+| Divider ratio at 0.225 V drive per side, 1.8 to 2.9 GHz | 1.99 to 2.01 | 1.9991 to 2.0000 | every corner | extraction | met |
+| Clock amplitude at the latch gates, 0.3 V drive | 255 mV min | 258.2 mV | ff_hot, 2.9 GHz | extraction | met |
+| Clock share of the tank-node amplitude | 85% min | 91.3% | ff_hot | extraction | met |
+| Varactor reach either side of vctrl 0.9 V | 1 bank step min | 1.88 steps | ff_hot, range 0 | extraction | met |
+| Positive tank peak, ranges, codes 0, 14, 15, vctrl 0.3 and 1.5 V | 550 mV max | 544 mV | tt, range 1, code 0, vctrl 0.3 V | extraction | met |
+| Negative tank peak, same cases at vctrl 1.5 V | 500 mV max | 460 mV | ff_hot, range 1, code 15 | extraction | met |
+| Least tank amplitude, same cases | 300 mV min | 331 mV | ss_cold, range 0, code 0, vctrl 1.5 V | extraction | met |
+| Off switch drain to gate, same cases | 2.45 V max | 2.36 V | ff_hot, range 1, code 15 | extraction | met |
+| Varactor gate to channel, same cases | 2.0 V max | 1.96 V | ff_hot, range 1, code 15 | extraction | met |
+| vdd and ibias current with en low | 10 uA max | 8.45 uA | ff_hot | extraction | met |
+| Restart after en falls and rises | 100 ns max | 39.2 ns | ss_cold | extraction | met |
 
-At code 15 the top bench reports a peak device stress (stress_v) of 2.41 V at ff_hot in range 1, where the range switch is off, and 2.21 V at tt. Power at ff_hot is 40.3 mW, which no row limits. Every missed row stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet.
+Each drawn leaf passes drc, lvs and pex in its own configuration, with one row on the block alone:
+
+| Leaf | Row | Limit | Result | Where | Status |
+|---|---|---|---|---|---|
+| hq_latch | latch amplitude, 0.3 V drive | 600 mV min | 586.8 mV | ff_hot, 2.5 GHz | missed |
+| hq_coupler | clock share with both latches running | 85% min | 91.3% | ff_hot | met |
+| hq_buffer | swing into 40 fF from a latch-like drive | 400 mVpp min | 647 mVpp | ss_cold | met |
+| hq_capbank | Q at code 15, 2.1 GHz | 50 min | 60.3 | ss_cold | met |
+| hq_rangebank | Q in range 0, 2.1 GHz | 50 min | 61.4 | ss_cold | met |
+| hq_varactor | large-signal span, vctrl 0.3 to 1.5 V | 0.25 pF min | 0.571 pF | ff_hot | met |
+| hq_vco_core | transconductance of one pair device | 41 mS min | 28.2 mS | ff_hot | missed |
+| hq_bias | current with en low | 10 uA max | 3.20 uA | ff_hot | met |
+
+The planted faults are caught: vco_tail_off (the VCO tail gate on vdd) fails function_tt, and capbank_plate_short (the bit 0 bottom plates drawn short of their switch buses) fails the lvs of hq_capbank.
+
+At tt the tuning bench's best code is 8 in both ranges (codes 5 and 7 at ss_cold, 10 and 8 at ff_hot). The code-15 tail moved from 8.4 mA (range 0) and 7.2 mA (range 1) in the first cut to 7.0 and 6.1 mA at tt, with 4.7 and 3.8 mA at code 0 (hand runs of the bias bench deck on the extracted bias block, commit 11576b9). Power at ff_hot is 36.8 mW, which no row limits. The top bench reports a peak device stress (stress_v) of 2.34 V at ff_hot in range 1. Every missed row stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet. The crossings and the 200-sample mismatch runs are recorded in the note "Crossings and mismatch" under doc/.
+
+R2 took 2012 s (33.5 min) of wall time on the 8-core build machine, with 146.5 min of CPU time (145.2 user and 1.3 system). For most of that run the same cores also carried the crossings and mismatch runs, so the wall time alone is shorter, and the CPU time is what bounds a 2-core machine. Within R2 the longest single runs were the tuning bench at ff_hot (8 min 11 s) and the whole-circuit bench at ss_cold (4 min 43 s in range 0). Timed alone with `signoff sim` at `-j 2` on commit b8fc679, the whole-circuit bench at ss_cold took 3 min 0 s for both ranges.
 
 ## Use
 
 ```
-make sim      # the whole circuit from enable at tt, both ranges, figures printed
-make check    # installs the Python packages, runs pytest and signoff on every configuration
+make sim        # the whole circuit from enable at tt, both ranges, figures printed
+make layout     # every leaf drawn into build/layout by layout/draw.py
+make check      # installs the Python packages, runs pytest and signoff on every configuration
+make crossings  # every configuration's benches at the five crossings, outside CI
+make mismatch   # the iq bench with 200 mismatch samples at 2.1 and 2.5 GHz, outside CI
 ```
 
-`make check` needs `signoff`, the project's sign-off command, which is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, the SKY130 PDK under `$PDK_ROOT`, and Python 3.11. The Python packages (numpy, pytest) come from `requirements.txt` into `build/venv`. CI runs `.ci/run`, which calls `make check` and prints `signoff/pending` at the end.
-
-On the 8-core build machine, `signoff run signoff/hunter_quad.toml` took 82 s for the specification rows and 19 s for the planted fault, and the whole of `.ci/run` took 1 min 51 s of wall time (run R1). The longest single run is the tuning bench at ss_cold, at 25 s, followed by the whole-circuit bench at ss_cold, at 23 s (both timed alone with `signoff sim` on commit 3956f81).
+`make check` needs `signoff`, the project's sign-off command, which is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, `PYTHON_EXE` naming a Python that has the klayout module (for `layout/draw.py`), and Python 3.11. The Python packages (numpy, pytest) come from `requirements.txt` into `build/venv`. CI runs `.ci/run`, which checks these tools, calls `make check`, prints its wall and CPU time, and prints `signoff/pending` at the end.
 
 ## Layout of the repository
 
 | Path | Holds |
 |---|---|
 | spice/ | one subcircuit a file, the parents hq_divider and hunter_quad, and the bench inductor |
-| benches/ | ngspice testbenches and their post steps |
+| layout/ | draw.py, the device primitives and every leaf's placement and wiring |
+| benches/ | ngspice testbenches, their post steps, and the bench's pFET reference mirror |
 | hunter_quad/ | measure.py, the zero-crossing measurements used by the post steps |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| tests/ | pytest cases, their inputs in cases/, and the planted fault in faults/ |
-| doc/ | design review table and design failure notes |
+| signoff/ | hunter_quad.toml with every row of the specification, one configuration of kind analog a drawn leaf, the copy of the locked limits, the pending list, and the crossing corners in crossings/ |
+| tests/ | pytest cases, their inputs in cases/, and the planted faults in faults/ |
+| doc/ | design review table, design failure notes, and the crossings and mismatch runs |
