@@ -15,9 +15,7 @@ outputs = [out0, out90, out180, out270]
 # Latches held at their symmetric point still show crossings from numerical
 # ripple, so no ratio is printed unless every output swings.
 if measure.all_swing(time, outputs, MIN_SWING_V):
-    input_hz = measure.frequency(time, tank)
-    ratios = [input_hz / measure.frequency(time, output) for output in outputs]
-    print(f"ratio = {max(ratios, key=lambda ratio: abs(ratio - RATIO)):.5f}")
+    print(f"ratio = {measure.worst_ratio(time, tank, outputs, RATIO):.5f}")
 else:
     print(f"no ratio: an output swings less than {1000 * MIN_SWING_V:.0f} mVpp")
 

@@ -15,9 +15,8 @@ time, (tank, latch_i, latch_q) = measure.read_wrdata(Path(os.environ["SIGNOFF_DI
 if not measure.all_swing(time, [latch_i, latch_q], MIN_SWING_V):
     print(f"no swing: a latch output swings less than {1000 * MIN_SWING_V:.0f} mVpp")
     sys.exit(0)
-input_hz = measure.frequency(time, tank)
-ratios = [input_hz / measure.frequency(time, output) for output in (latch_i, latch_q)]
-print(f"latch_ratio = {max(ratios, key=lambda ratio: abs(ratio - 2.0)):.5f}")
-if all(abs(ratio - 2.0) < 0.02 for ratio in ratios):
+ratio = measure.worst_ratio(time, tank, [latch_i, latch_q], 2.0)
+print(f"latch_ratio = {ratio:.5f}")
+if abs(ratio - 2.0) < 0.02:
     least = min(measure.least_period_swing(time, output) for output in (latch_i, latch_q))
     print(f"latch_mv = {1000 * least / 2:.1f}")

@@ -30,9 +30,7 @@ t = time[window]
 # ripple on stopped latches still crosses, so a ratio needs every output swinging
 swinging = measure.all_swing(t, [out[window] for out in outputs], MIN_SWING_V)
 if swinging:
-    tank_hz = measure.frequency(t, tank[window])
-    ratios = [tank_hz / measure.frequency(t, out[window]) for out in outputs]
-    print(f"ratio = {max(ratios, key=lambda ratio: abs(ratio - RATIO)):.5f}")
+    print(f"ratio = {measure.worst_ratio(t, tank[window], [out[window] for out in outputs], RATIO):.5f}")
 else:
     print(f"no ratio or phase: an output swings less than {1000 * MIN_SWING_V:.0f} mVpp")
 

@@ -97,6 +97,15 @@ def swing(time, signal):
     return float(window.max() - window.min())
 
 
+def worst_ratio(time, reference, outputs, ratio):
+    """Reference frequency over each output's frequency, the one farthest from ratio."""
+    if not outputs:
+        raise ValueError("no outputs")
+    reference_hz = frequency(time, reference)
+    ratios = [reference_hz / frequency(time, output) for output in outputs]
+    return max(ratios, key=lambda value: abs(value - ratio))
+
+
 def least_period_swing(time, signal):
     # Each whole period on its own, so that a slow drift of the mean across
     # the record does not add to the swing.

@@ -179,6 +179,29 @@ def test_least_period_swing_ignores_drift(time):
     assert measure.least_period_swing(time, signal) == pytest.approx(0.5, rel=0.01)
 
 
+# WORST RATIO
+
+@pytest.mark.parametrize("off_hz", [1.25e9 / 1.05, 1.25e9 / 0.95])
+@pytest.mark.parametrize("off_first", [True, False])
+def test_worst_ratio_takes_the_farthest(time, off_hz, off_first):
+    reference = sine(time, 2.5e9)
+    on, off = sine(time, 1.25e9), sine(time, off_hz)
+    outputs = [off, on] if off_first else [on, off]
+    expected = 2.5e9 / off_hz
+    assert measure.worst_ratio(time, reference, outputs, 2.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_worst_ratio_of_divided_outputs(time):
+    reference = sine(time, 2.5e9)
+    outputs = [sine(time, 1.25e9, lag) for lag in (0.0, 90.0, 180.0, 270.0)]
+    assert measure.worst_ratio(time, reference, outputs, 2.0) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_worst_ratio_without_outputs_fails(time):
+    with pytest.raises(ValueError):
+        measure.worst_ratio(time, sine(time, 2.5e9), [], 2.0)
+
+
 @pytest.mark.parametrize("small_first", [True, False])
 def test_least_period_swing_takes_the_least_period(time, small_first):
     edge_s = 6.0 / F_OUT_HZ
