@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim check venv test layout signoff crossings mismatch clean
+.PHONY: sim check venv test layout signoff crossings mismatch plots clean
 
 sim: venv layout
 	signoff sim signoff/hunter_quad.toml top --corner tt --at range=0
@@ -49,6 +49,20 @@ crossings: venv layout
 # 200 mismatch samples of the iq bench at both input frequencies
 mismatch: venv layout
 	signoff sim signoff/hunter_quad.toml iq --corner tt --samples 200 --out build/mismatch
+
+# the datasheet's plots into doc/plots; name each run, for example
+# make plots TOP_RUN="CI run R4, commit abc1234" MODEL_RUN=... MISMATCH_RUN=... LAYOUT_RUN=...
+TOP_FOLDER ?= build/signoff/hunter_quad/spec/top/tt_range_1
+MODEL_FOLDER ?= build/table/spec/model
+MISMATCH_FOLDER ?= build/mismatch/spec/iq
+
+plots: layout
+	@test -n "$(TOP_RUN)" -a -n "$(MODEL_RUN)" -a -n "$(MISMATCH_RUN)" -a -n "$(LAYOUT_RUN)" || { echo "name every run: TOP_RUN, MODEL_RUN, MISMATCH_RUN, LAYOUT_RUN" >&2; exit 1; }
+	$(PYTHON_EXE) -m venv --system-site-packages build/venv-plots
+	build/venv-plots/bin/pip install --quiet --disable-pip-version-check -r doc/plots/requirements.txt
+	build/venv-plots/bin/python doc/plots/make_plots.py --model $(MODEL_FOLDER) --model-run "$(MODEL_RUN)" \
+	  --top $(TOP_FOLDER) --top-run "$(TOP_RUN)" --mismatch $(MISMATCH_FOLDER) --mismatch-run "$(MISMATCH_RUN)" \
+	  --layout build/layout --layout-run "$(LAYOUT_RUN)"
 
 clean:
 	rm -rf build
