@@ -102,3 +102,10 @@ The varactor, the VCO core and the bias block followed:
 - **pbias slower from the extraction.** With the bias block first extracted, the VCO tail at ss_cold reached 1.7 mA 30 ns after enable against 3.0 mA on the schematic. Removing the extracted capacitance net by net showed en, enb, nbias and pref to matter, with 20 fF between the en and enb tracks and an enb track the length of the row behind a 2 um inverter. The enb inverter now sits beside its loads at the boundary of the pFET group, and en and enb run between quiet tracks, which gives 2.3 mA at 30 ns and 5.3 mA at 55 to 60 ns, against 5.5 mA on the schematic and 6.2 mA settled (hand runs of the bias bench deck at ss_cold on the extracted netlist, commit b8fc679). Start-up of the whole circuit at ss_cold moved from 43 ns with the banks alone extracted to 50 ns, and back to 48 ns after the change. The bias bench takes its tail over 55 to 60 ns for the same reason.
 - **Tank amplitude at ss_cold.** The whole-circuit row tank_amplitude reads 283.5 mV (range 0) and 286.4 mV (range 1) at ss_cold, under 300 mV, after 287.9 and 286.3 mV with only the banks extracted (commit f37b3d8). Its 60 to 80 ns window still sees the tail rising. The stress bench, which starts biased, reads 293.1 mV at code 15 in range 1 with vctrl at 1.5 V (292.2 mV at f37b3d8). Both rows were listed in `signoff/pending`. With the faster nbias, the re-centred bands and the new tail legs (see Bias and VCO and tank) the top bench reads 327.1 mV (range 0) and 361.8 mV (range 1) at ss_cold (signoff sim of the top bench, commit e5d016a), and the least amplitude on the stress bench is 338.0 mV (commit 11576b9), so both rows are met.
 - The extracted core lowered the tank frequency on the stress bench at ff_hot by 1.1% at code 15 in range 0 (2016 to 1994 MHz at vctrl 0.3 V) and by 2.0% at code 0 in range 1 (2700 to 2647 MHz), against the varactor alone extracted (commits 9cc196d and 134516d). The band centre moved down with it and has since been re-centred (see VCO and tank).
+
+## Band-select logic
+
+The model's VCO tables were not yet in this tree, so every bench run below used stand-in tables written from a formula (range 0 from 2.35 to 1.95 GHz, range 1 from 2.85 to 2.30 GHz, steps of 5 to 13 counts, ss_cold 4.5% slower and ff_hot 4% faster than tt).
+
+- **Code 0 never counted.** A fifth window that always counts code plus one has nothing to compare with when the search drops every bit, since code 0 itself was never counted. A copy of the logic built that way failed 9 of the 257 cases (targets around and above code 0's count, and the full-scale target) in a run of the bench of commit c2ada69. Where no bit is kept, the fifth window now counts code 0 and compares it with the count of code 1 from the last trial.
+- **An en toggle that the bench could not see.** The first en case, en low for 25 ref periods from 15 ns after a ref edge, passed a copy of the logic with en left out of its reset. div_clk and the ref_clk samples stop together, so a window that runs on across the gap is off only by where the gap falls within a ref period, a few counts at most. The bench's VCO also gave one late rising edge after en fell. The VCO now ends its high phase and stays low, and each en case drops en six times in one window, at phases against ref_clk that lengthen a window running across the gaps by about 17 ns a gap (trial windows) or shorten it by about 22 ns (fifth window). The target is placed so that such a window decides wrongly. The copy without en in its reset now fails all five en cases (bench of commit c2ada69).
