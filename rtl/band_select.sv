@@ -30,7 +30,9 @@ module band_select (
   assign reset_n = reset_pipe[1];
 
   // INPUT SYNCHRONISERS AND EDGES
-  // start and its last sample reset low, so start held high through reset begins a search.
+  // start and its last sample reset low, so a start held high begins a search again after
+  // every reset or en toggle. During a search start is ignored, and after it done and code
+  // hold until the next search begins.
   logic [2:0] ref_pipe;
   logic [2:0] start_pipe;
   logic       ref_edge;
