@@ -7,7 +7,7 @@ module band_select (
   input  logic        start,    // a rising edge, or a high level as reset ends, begins a search
   input  logic [10:0] target,   // wanted count in 128 ref_clk periods, held during a search
   output logic [3:0]  code,
-  output logic        done
+  output logic        done      // code final; the receiver holds vctrl at 0.9 V until then
 );
 
   localparam logic [7:0]  PERIODS = 8'd128;
