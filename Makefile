@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim check venv test layout signoff crossings mismatch clean
+.PHONY: sim check venv test layout signoff table crossings mismatch clean
 
 sim: venv layout
 	signoff sim signoff/hunter_quad.toml top --corner tt --at range=0
@@ -31,6 +31,11 @@ signoff: venv layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
+
+# the band-select testbench's VCO tables, from the model bench at the sign-off corners
+table: venv layout
+	signoff sim signoff/hunter_quad.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/table
+	$(VENV)/bin/python -m hunter_quad.table build/table
 
 # OUTSIDE CI
 # every configuration's benches at the crossings of signoff/crossings/corners.toml, misses recorded
