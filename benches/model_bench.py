@@ -531,12 +531,9 @@ def main():
 
     # TABLE AND ITS ORDER
     failed = False
-    frequencies = table.frequencies_hz(parameters)
-    for range_ in (0, 1):
-        band = frequencies[16 * range_:16 * range_ + 16]
-        rising = [code for code in range(1, model.CODES) if band[code] >= band[code - 1]]
-        if rising:
-            print(f"range {range_}: the model frequency does not fall at codes {rising}")
+    for range_, codes in enumerate(table.rising_codes(table.frequencies_hz(parameters))):
+        if codes:
+            print(f"range {range_}: the model frequency does not fall at codes {codes}")
             failed = True
 
     # AGAINST THE TRANSISTORS

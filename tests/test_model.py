@@ -365,3 +365,12 @@ def test_garbled_table_fails(tmp_path, garble):
         path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         table.read(path)
+
+
+def test_rising_codes_found_in_either_range():
+    falling = [3e9 - 1e7 * k for k in range(16)]
+    assert table.rising_codes(falling + falling) == [[], []]
+    bumped = list(falling)
+    bumped[9] = bumped[8]
+    assert table.rising_codes(bumped + falling) == [[9], []]
+    assert table.rising_codes(falling + bumped) == [[], [9]]
