@@ -102,3 +102,8 @@ The varactor, the VCO core and the bias block followed:
 - **pbias slower from the extraction.** With the bias block first extracted, the VCO tail at ss_cold reached 1.7 mA 30 ns after enable against 3.0 mA on the schematic. Removing the extracted capacitance net by net showed en, enb, nbias and pref to matter, with 20 fF between the en and enb tracks and an enb track the length of the row behind a 2 um inverter. The enb inverter now sits beside its loads at the boundary of the pFET group, and en and enb run between quiet tracks, which gives 2.3 mA at 30 ns and 5.3 mA at 55 to 60 ns, against 5.5 mA on the schematic and 6.2 mA settled (hand runs of the bias bench deck at ss_cold on the extracted netlist, commit b8fc679). Start-up of the whole circuit at ss_cold moved from 43 ns with the banks alone extracted to 50 ns, and back to 48 ns after the change. The bias bench takes its tail over 55 to 60 ns for the same reason.
 - **Tank amplitude at ss_cold.** The whole-circuit row tank_amplitude reads 283.5 mV (range 0) and 286.4 mV (range 1) at ss_cold, under 300 mV, after 287.9 and 286.3 mV with only the banks extracted (commit f37b3d8). Its 60 to 80 ns window still sees the tail rising. The stress bench, which starts biased, reads 293.1 mV at code 15 in range 1 with vctrl at 1.5 V (292.2 mV at f37b3d8). Both rows were listed in `signoff/pending`. With the faster nbias, the re-centred bands and the new tail legs (see Bias and VCO and tank) the top bench reads 327.1 mV (range 0) and 361.8 mV (range 1) at ss_cold (signoff sim of the top bench, commit e5d016a), and the least amplitude on the stress bench is 338.0 mV (commit 11576b9), so both rows are met.
 - The extracted core lowered the tank frequency on the stress bench at ff_hot by 1.1% at code 15 in range 0 (2016 to 1994 MHz at vctrl 0.3 V) and by 2.0% at code 0 in range 1 (2700 to 2647 MHz), against the varactor alone extracted (commits 9cc196d and 134516d). The band centre moved down with it and has since been re-centred (see VCO and tank).
+
+## Model
+
+- **Pair capacitance bends with the amplitude.** The first cut fitted the pair's capacitance and fundamental current at two drive amplitudes and interpolated linearly between them. It put 0.797 pF per side on the pair at range 1, code 8, and the model ran 0.57% below the transistors there (signoff sim of the model bench at tt, first cut on commit 0cc5e9d). Hand runs of a driven core deck like the bench's, at code 8, showed why: the pair's large-signal capacitance is least near 0.44 V per side and rises on both sides (0.789, 0.763, 0.796 and 0.864 pF at 0.34, 0.44, 0.54 and 0.64 V at tt). The bench now drives the pair at four amplitudes, from 0.28 to 0.52 V at the source, and the model interpolates piecewise between them. The error at the centre code is then 0.34% in range 1 and 0.18% in range 0 at tt, and no more than that at ss_cold and ff_hot (make table, commit 6f42428).
+- **I/Q offsets without the short-channel factor.** The first I/Q estimate took each threshold spread straight from the kit's matching constant and gave a sigma of 0.185 deg at tt. The kit's nfet_01v8 model multiplies the whole threshold shift, random part included, by a factor of the finger's width and length, about 1.42 at 0.15 um. With that factor the estimate is 0.255 deg at tt (make table, commit 6f42428), against a sigma of 0.317 deg from 30 samples of the iq bench at 2.5 GHz on commit d6ba9e5, before the divider leaves were drawn (see Divider and buffers). The estimate leaves out the hold pairs and any systematic term.
