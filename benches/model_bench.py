@@ -546,6 +546,10 @@ def main():
         print(f"freq_error_{band}_signed_pct = {error:.3f}")
         print(f"freq_error_{band}_pct = {abs(error):.3f}")
 
+    # ESTIMATES
+    print("pn_1m_dbc is an estimate by Leeson's formula from .noise of the tank at rest, since "
+          "ngspice has no periodic noise analysis; iq_sigma_deg is an estimate from offsets "
+          "over edge slopes")
     print(f"pn_1m_dbc = {model.phase_noise_dbc(parameters, 1e6):.2f}")
     print(f"noise_factor = {model.noise_factor(parameters):.3f}")
     q = model.tank_q(parameters, model.NOISE_RANGE, model.NOISE_CODE, model.NOISE_VCTRL_V)
