@@ -1,0 +1,23 @@
+export DESIGN_NAME = band_select
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/band_select.sv
+export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# LIBERTY CORNERS
+# The IP runs from 1.62 to 1.98 V and -40 to 85 C. The nearest views outside that window are
+# ss at 100 C and 1.60 V, and ff at -40 C and 1.95 V, the fastest that the kit gives.
+LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.6
+
+export NUM_CORES = 2
+
+export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/final_slack.tcl
