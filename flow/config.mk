@@ -5,6 +5,10 @@ export VERILOG_FILES = $(DESIGN_DIR)/../rtl/band_select.sv
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The platform's adder map builds every counter and comparator as a ripple chain of half
+# adders, which cost 1.6 ns at the slow corner on the window-end path. ABC maps them instead.
+export ADDER_MAP_FILE :=
+
 # LIBERTY CORNERS
 # The IP runs from 1.62 to 1.98 V and -40 to 85 C. The nearest views outside that window are
 # ss at 100 C and 1.60 V, and ff at -40 C and 1.95 V, the fastest that the kit gives.
