@@ -7,7 +7,7 @@ module band_select (
   input  logic        start,    // a rising edge, or a high level as reset ends, begins a search
   input  logic [10:0] target,   // wanted count in 128 ref_clk periods, held during a search
   output logic [3:0]  code,
-  output logic        done
+  output logic        done      // code final; the receiver holds vctrl at 0.9 V until then
 );
 
   localparam logic [7:0]  PERIODS = 8'd128;
@@ -30,7 +30,9 @@ module band_select (
   assign reset_n = reset_pipe[1];
 
   // INPUT SYNCHRONISERS AND EDGES
-  // start and its last sample reset low, so start held high through reset begins a search.
+  // start and its last sample reset low, so a start held high begins a search again after
+  // every reset or en toggle. During a search start is ignored, and after it done and code
+  // hold until the next search begins.
   logic [2:0] ref_pipe;
   logic [2:0] start_pipe;
   logic       ref_edge;
