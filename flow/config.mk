@@ -10,11 +10,12 @@ export SYNTH_HDL_FRONTEND = slang
 export ADDER_MAP_FILE :=
 
 # LIBERTY CORNERS
-# The IP runs from 1.62 to 1.98 V and -40 to 85 C. The nearest views outside that window are
-# ss at 100 C and 1.60 V, and ff at -40 C and 1.95 V, the fastest that the kit gives.
+# The IP runs from 1.62 to 1.98 V and -40 to 85 C. At 1.60 V the cells are slower cold than
+# hot, so the slow corner is ss at -40 C, and the fast one ff at -40 C and 1.95 V, the
+# highest supply that the kit gives.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
