@@ -103,6 +103,23 @@ The varactor, the VCO core and the bias block followed:
 - **Tank amplitude at ss_cold.** The whole-circuit row tank_amplitude reads 283.5 mV (range 0) and 286.4 mV (range 1) at ss_cold, under 300 mV, after 287.9 and 286.3 mV with only the banks extracted (commit f37b3d8). Its 60 to 80 ns window still sees the tail rising. The stress bench, which starts biased, reads 293.1 mV at code 15 in range 1 with vctrl at 1.5 V (292.2 mV at f37b3d8). Both rows were listed in `signoff/pending`. With the faster nbias, the re-centred bands and the new tail legs (see Bias and VCO and tank) the top bench reads 327.1 mV (range 0) and 361.8 mV (range 1) at ss_cold (signoff sim of the top bench, commit e5d016a), and the least amplitude on the stress bench is 338.0 mV (commit 11576b9), so both rows are met.
 - The extracted core lowered the tank frequency on the stress bench at ff_hot by 1.1% at code 15 in range 0 (2016 to 1994 MHz at vctrl 0.3 V) and by 2.0% at code 0 in range 1 (2700 to 2647 MHz), against the varactor alone extracted (commits 9cc196d and 134516d). The band centre moved down with it and has since been re-centred (see VCO and tank).
 
+## Band-select flow
+
+Each figure below comes from flow/run.sh on the band-select RTL of commit d34c7fb (later commits changed only its comments), with the derate of 5% and div_clk at 5 ns, unless a stand-in is named.
+
+- **Worst slack for one corner.** The finish report of the flow gives one worst slack over both Liberty corners, and report_worst_slack in this OpenROAD takes no corner (STA-0562). A hook after the final report (flow/final_slack.tcl) now writes a setup and a hold table of report_checks for each corner, on the same parasitics, and run.sh reads those.
+- **No synthesis target.** The flow finds ABC's delay target in the SDC by a text pattern, a line "set clk_period" or a number after -period. Our "-period $period" gave it the name of the variable, which the shell expanded to nothing, so ABC ran without a target. The SDC now sets clk_period. The slack did not move (-3.1308 ns at ss and 100 C with and without the target, commit 1852972).
+- **Slow corner taken hot.** The first slow corner was ss at 100 C and 1.60 V. STA of the routed netlist of commit 1852972 with each ss view gave -3.13 ns at 100 C and -4.92 ns at -40 C, because the cells are slower cold at this supply. The slow corner is now ss at -40 C and 1.60 V (commit d59e1d3), like the project's own ss_cold. The fast corner stays at ff, -40 C and 1.95 V, which gave 0.16 ns of hold slack against 0.19 ns for ff at 100 C.
+- **Setup missed at the slow corner.** When the window closes, one div_clk cycle compares the count with the target, forms the two distances to the target, compares them and increments the code, and the same compare enables every register of the search. Every run below routed with no violation.
+
+  | Run | Slow corner | Slow slack | Fast slack |
+  |---|---|---|---|
+  | platform adder map (commit d43d268) | ss, 100 C | -4.70 ns | 0.16 ns |
+  | ADDER_MAP_FILE empty, so ABC maps the adders (commit 1852972) | ss, 100 C | -3.13 ns | 0.16 ns |
+  | the same at the slowest corner (commit d59e1d3, signoff sim of the flow bench) | ss, -40 C | -4.74 ns | 0.09 ns |
+
+  The platform's adder map built the counters and comparators as ripple chains of half adders, and ABC's own mapping took 1.6 ns off the worst path. The worst path now arrives at 10.2 ns at the code register against 5.5 ns required, and the window-end enables at 7.6 ns. A period of 5 ns allows about eight gates between registers at this corner, so no setting of the flow closes the gap. The logic must spread the decision over more div_clk cycles, for example by registering the compare and the distances before the code is chosen. The row flow_slack_slow stays listed in `signoff/pending`.
+
 ## Band-select logic
 
 The model's VCO tables were not yet in this tree, so every bench run below used stand-in tables written from a formula (range 0 from 2.35 to 1.95 GHz, range 1 from 2.85 to 2.30 GHz, steps of 5 to 13 counts, ss_cold 4.5% slower and ff_hot 4% faster than tt).
