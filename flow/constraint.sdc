@@ -6,9 +6,9 @@ set clk_period 5.0
 create_clock -name div_clk -period $clk_period [get_ports div_clk]
 
 # PORT BUDGETS
-# target, start, code and done meet the receiver's own div_clk registers, so a fifth of the
-# period is left outside for their wiring. ref_clk, rst_n and en are asynchronous and land on
-# synchronisers, where the same budget only keeps the port paths short.
+# code and done feed the receiver's logic on div_clk, and target comes from it and is held
+# through a search, so a fifth of the period is left outside the block. ref_clk, start, rst_n
+# and en land on synchronisers, where the same budget only keeps the port paths short.
 set io_delay [expr {0.2 * $clk_period}]
 set_input_delay $io_delay -clock div_clk [all_inputs -no_clocks]
 set_output_delay $io_delay -clock div_clk [all_outputs]
