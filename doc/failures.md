@@ -118,7 +118,20 @@ Each figure below comes from flow/run.sh on the band-select RTL of commit d34c7f
   | ADDER_MAP_FILE empty, so ABC maps the adders (commit 1852972) | ss, 100 C | -3.13 ns | 0.16 ns |
   | the same at the slowest corner (commit d59e1d3, signoff sim of the flow bench) | ss, -40 C | -4.74 ns | 0.09 ns |
 
-  The platform's adder map built the counters and comparators as ripple chains of half adders, and ABC's own mapping took 1.6 ns off the worst path. The worst path now arrives at 10.2 ns at the code register against 5.5 ns required, and the window-end enables at 7.6 ns. A period of 5 ns allows about eight gates between registers at this corner, so no setting of the flow closes the gap. The logic must spread the decision over more div_clk cycles, for example by registering the compare and the distances before the code is chosen. The row flow_slack_slow stays listed in `signoff/pending`.
+  The platform's adder map built the counters and comparators as ripple chains of half adders, and ABC's own mapping took 1.6 ns off the worst path. The worst path arrived at 10.2 ns at the code register against 5.5 ns required, and a period of 5 ns allows about eight gates between registers at this corner, so no setting of the flow could close the gap.
+
+- **Decision spread over more cycles.** The logic now judges each window over eight div_clk cycles, which a 40 ns ref period holds several times over, and the next window cannot open before the decision. Each step below was one signoff sim of the flow bench on the working tree, and the last one is commit c45b82e. The Icarus bench gave 257 cases and 0 failures at every step.
+
+  | Step | Slow slack | Fast slack | Worst path at the slow corner |
+  |---|---|---|---|
+  | compare and both distances in a three-cycle pipeline | -1.14 ns | 0.09 ns | a 12-bit subtraction, kept to offset |
+  | subtractions in 6-bit halves | -0.29 ns | 0.11 ns | a 6-bit chain of maj3 cells, 0.8 ns each |
+  | subtractions in 4-bit slices | -0.41 ns | 0.14 ns | edge compare, window end to the search registers |
+  | search registers enabled by the last phase alone | -0.0005 ns | 0.15 ns | kept through the neighbour mux to a slice |
+  | the neighbour registered at window end | -0.06 ns | 0.11 ns | edge compare to the sample enables |
+  | edge compares registered a cycle ahead (commit c45b82e) | 0.139 ns | 0.106 ns | a 4-bit slice |
+
+  The row flow_slack_slow is met, and it has left `signoff/pending`.
 
 ## Band-select logic
 
