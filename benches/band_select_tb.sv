@@ -151,12 +151,8 @@ module band_select_tb;
     end
   endtask
 
-  // A rising edge of start begins the search; done must fall, then rise with the nearest code.
-  task automatic search(input int corner, input int range_sel, input logic [10:0] wanted,
-                        input string kind);
-    string label;
-    bit    finished;
-    label = $sformatf("%s range %0d %s", corner_name(corner), range_sel, kind);
+  // Sets the table and target, and raises start a few ref periods after it was low.
+  task automatic begin_search(input int corner, input int range_sel, input logic [10:0] wanted);
     cases++;
     start = 1'b0;
     repeat (3) @(posedge ref_clk);
@@ -164,8 +160,11 @@ module band_select_tb;
     range_now = range_sel;
     target = wanted;
     start = 1'b1;
-    repeat (2) @(posedge ref_clk);
-    if (done !== 1'b0) fail($sformatf("%s: done still high after start", label));
+  endtask
+
+  // Waits for done, then checks the code and that it holds.
+  task automatic end_search(input string label, input logic [10:0] wanted);
+    bit finished;
     wait_done(finished);
     if (!finished) begin
       fail($sformatf("%s: no done within %0d ref periods", label, SEARCH_LIMIT));
@@ -173,6 +172,17 @@ module band_select_tb;
     end
     check_code(label, wanted);
     check_hold(label);
+  endtask
+
+  // A rising edge of start begins the search; done must fall, then rise with the nearest code.
+  task automatic search(input int corner, input int range_sel, input logic [10:0] wanted,
+                        input string kind);
+    string label;
+    label = $sformatf("%s range %0d %s", corner_name(corner), range_sel, kind);
+    begin_search(corner, range_sel, wanted);
+    repeat (2) @(posedge ref_clk);
+    if (done !== 1'b0) fail($sformatf("%s: done still high after start", label));
+    end_search(label, wanted);
   endtask
 
   // en or rst_n falls six times in one window and the search must start again by itself.
@@ -185,7 +195,6 @@ module band_select_tb;
                              input real resume_ns);
     string label;
     string pin;
-    bit    finished;
     real   rise_ns;
     pin = "rst_n";
     if (use_en) pin = "en";
@@ -193,13 +202,7 @@ module band_select_tb;
                       range_sel, pin, after_periods);
     rise_ns = resume_ns - STARTUP_NS;
     while (rise_ns < 0.0) rise_ns += REF_PERIOD_NS;
-    cases++;
-    start = 1'b0;
-    repeat (3) @(posedge ref_clk);
-    corner_now = corner;
-    range_now = range_sel;
-    target = wanted;
-    start = 1'b1;
+    begin_search(corner, range_sel, wanted);
     repeat (after_periods) @(posedge ref_clk);
     repeat (6) begin
       #(fall_ns);
@@ -212,13 +215,7 @@ module band_select_tb;
       else        rst_n = 1'b1;
       repeat (10) @(posedge ref_clk);
     end
-    wait_done(finished);
-    if (!finished) begin
-      fail($sformatf("%s: no done within %0d ref periods", label, SEARCH_LIMIT));
-      return;
-    end
-    check_code(label, wanted);
-    check_hold(label);
+    end_search(label, wanted);
   endtask
 
   // CASES

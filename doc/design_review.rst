@@ -31,8 +31,8 @@ Findings of the plan review
    * - DR3
      - A band search that keeps a bit while the count exceeds the target ends one code from the nearest in about half of all targets.
      - major
-     - A fifth window compares code plus one, and the bench allows one count of synchroniser uncertainty.
-     - Not built yet: the band-select logic and its bench are on the pending list.
+     - A fifth window compares code plus one (code 0 against code 1 where no bit was kept), and the bench allows one count of synchroniser uncertainty.
+     - The ``band_select`` bench, with targets at the quarter points and midpoints of every step in both ranges at each corner's table, locked row ``band_select_bench``. A target within about one count of a midpoint can still end on the farther code, which the datasheet states.
    * - DR4
      - The tail-less divider runs free near its self-oscillation frequency before the tank swings, so a dead VCO would still give quadrature outputs.
      - major
@@ -75,7 +75,7 @@ Cases from the second reading
      - The band search runs while the loop filter rests at one end of vctrl, where the varactor can only move the frequency one way. A code 0.4 of a step slow at 0.3 V can never reach the target.
      - major
      - The receiver holds vctrl at 0.9 V until the search is done, and the model's code table is built at 0.9 V. The varactor must give at least one bank step of reach on each side of 0.9 V at every corner.
-     - Project rows ``reach_low`` and ``reach_high`` (1.70 steps or more). The band-select part is on the pending list with the logic.
+     - Project rows ``reach_low`` and ``reach_high`` (1.70 steps or more). The model bench writes its code tables at vctrl 0.9 V, the ``band_select`` bench closes its loop around them, and the project row ``table_stale`` fails when a committed table is out of date.
    * - R2.2
      - Only the Q-minus-I angle was checked, so an out180 buffer wired uncrossed, or a skew in out180 or out270, would pass every row.
      - major
@@ -120,4 +120,4 @@ The plan was amended after the first circuit: the tail follows the bank code, en
      - div_clk stops while en is low, so a count window of the band search that spans an en toggle gains or loses up to one reference period, about one code step.
      - minor
      - en restarts the search through the same synchroniser as rst_n.
-     - Not built yet: the band-select logic and its bench are on the pending list.
+     - The ``band_select`` bench drops en, and in other cases rst_n, six times within each of the five windows of a search, at phases against ref_clk that would make a window running across the gaps decide wrongly. A copy of the logic with en left out of its reset failed all five en cases.
