@@ -30,7 +30,7 @@ The VCO tail reference follows both the range pin and the bank code. The tank's 
 
 ## Results
 
-Every leaf is drawn, and each figure below comes from the extraction of every leaf (capacitance only) unless its source says schematic. The assembly is not drawn, so the parents keep their estimated wire loads between the leaves. All figures come from run R2, `bash .ci/run` with an empty HOME in a clean clone of commit 3d3f015 (2026-12-24), in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN. They are the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless a corner is named.
+Every leaf is drawn, and each figure below comes from the extraction of every leaf (capacitance only) unless its source says schematic. The assembly is not drawn, so the parents keep their estimated wire loads between the leaves. All figures come from run R4, `bash .ci/run` with an empty HOME in a clean clone of commit 5601fc8 (2026-12-24), in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN, and hunter_quad, which holds every locked row, ended SIGNOFF PASS. The datasheet in doc/ gives every figure with its source and run. They are the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless a corner is named.
 
 | Figure | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -43,9 +43,15 @@ Every leaf is drawn, and each figure below comes from the extraction of every le
 | Divider ratio, 1.8 to 2.9 GHz in | 1.99 to 2.01 | 1.9994 to 2.0000 | every corner | extraction | met |
 | I/Q error, mean plus three sigma, 30 samples | 3 deg max | 1.34 deg | tt, 2.1 GHz | extraction | met |
 | I/Q error within 1 degree (stretch) | 1 deg max | 1.34 deg | tt, 2.1 GHz | extraction | missed |
-| Phase noise, model | -110 dBc/Hz max | not built | | | pending |
-| Model against transistors | 2% max | not built | | | pending |
-| Band-select bench, reset, flow | zero failures, slack 0 ns min | not built | | | pending |
+| Model against transistors, range 0, code 8, vctrl 0.9 V | 2% max | 0.182% | tt | model and extraction | met |
+| Model against transistors, range 1, code 8, vctrl 0.9 V | 2% max | 0.336% | tt | model and extraction | met |
+| Phase noise at 1 MHz offset, 1.25 GHz output (estimate) | -110 dBc/Hz max | -128.9 dBc/Hz | tt | model | met |
+| Phase noise within -116 dBc/Hz (stretch) | -116 dBc/Hz max | -128.9 dBc/Hz | tt | model | met |
+| Band-select bench around the model's tables | 0 failures | 0 of 257 cases | Icarus | RTL | met |
+| Outputs unknown after reset | 0 | 0 of 2113 samples | Icarus | RTL | met |
+| Routing violations, stock sky130hd flow | 0 | 0 | OpenROAD | routed | met |
+| Worst slack, slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns min | 0.139 ns | div_clk 5 ns | routed | met |
+| Worst slack, fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns min | 0.106 ns | div_clk 5 ns | routed | met |
 
 The project's own rows on the whole circuit and its benches:
 
@@ -80,11 +86,11 @@ Each drawn leaf passes drc, lvs and pex in its own configuration, with one row o
 | hq_vco_core | transconductance of one pair device | 41 mS min | 28.2 mS | ff_hot | missed |
 | hq_bias | current with en low | 10 uA max | 3.20 uA | ff_hot | met |
 
-The planted faults are caught: vco_tail_off (the VCO tail gate on vdd) fails function_tt, and capbank_plate_short (the bit 0 bottom plates drawn short of their switch buses) fails the lvs of hq_capbank.
+The four planted faults are caught in R4: vco_tail_off (the VCO tail gate on vdd) fails function_tt, inductor_halves (each half of the bench inductor given the whole 2 nH) fails model_high at 44.5%, band_window_short (each count window one reference period short) fails band_select_bench with 150 failed checks, and capbank_plate_short (the bit 0 bottom plates drawn short of their switch buses) fails the lvs of hq_capbank.
 
 At tt the tuning bench's best code is 8 in both ranges (codes 5 and 7 at ss_cold, 10 and 8 at ff_hot). The code-15 tail moved from 8.4 mA (range 0) and 7.2 mA (range 1) in the first cut to 7.0 and 6.1 mA at tt, with 4.7 and 3.8 mA at code 0 (hand runs of the bias bench deck on the extracted bias block, commit 11576b9). Power at ff_hot is 36.8 mW, which no row limits. The top bench reports a peak device stress (stress_v) of 2.34 V at ff_hot in range 1. Every missed row stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet. The crossings and the 200-sample mismatch runs are recorded in the note "Crossings and mismatch" under doc/.
 
-R2 took 2012 s (33.5 min) of wall time on the 8-core build machine, with 146.5 min of CPU time (145.2 user and 1.3 system). For most of that run the same cores also carried the crossings and mismatch runs, so the wall time alone is shorter, and the CPU time is what bounds a 2-core machine. Within R2 the longest single runs were the tuning bench at ff_hot (8 min 11 s) and the whole-circuit bench at ss_cold (4 min 43 s in range 0). Timed alone with `signoff sim` at `-j 2` on commit b8fc679, the whole-circuit bench at ss_cold took 3 min 0 s for both ranges.
+R4 took 1607 s (26.8 min) of wall time on the 8-core build machine with nothing else running, and 163.8 min of CPU time (162.1 user and 1.7 system), which is what bounds a 2-core machine. The longest single runs in R4 were the tuning bench (about 6 min at each corner) and the whole-circuit bench (under 5 min per corner and range). The model bench took about 77 s of CPU per corner in R4 (its own count), and hand runs of `signoff sim` gave about 4.8 min of CPU for the flow bench and about 10 s for the band-select bench.
 
 ## Use
 
@@ -92,11 +98,15 @@ R2 took 2012 s (33.5 min) of wall time on the 8-core build machine, with 146.5 m
 make sim        # the whole circuit from enable at tt, both ranges, figures printed
 make layout     # every leaf drawn into build/layout by layout/draw.py
 make check      # installs the Python packages, runs pytest and signoff on every configuration
+make table      # the band-select testbench's VCO tables from the model bench at the three corners
 make crossings  # every configuration's benches at the five crossings, outside CI
 make mismatch   # the iq bench with 200 mismatch samples at 2.1 and 2.5 GHz, outside CI
+make plots      # the datasheet's plots from the runs it is given, outside CI
 ```
 
-`make check` needs `signoff`, the project's sign-off command, which is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, Magic, Netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, `PYTHON_EXE` naming a Python that has the klayout module (for `layout/draw.py`), and Python 3.11. The Python packages (numpy, pytest) come from `requirements.txt` into `build/venv`. CI runs `.ci/run`, which checks these tools, calls `make check`, prints its wall and CPU time, and prints `signoff/pending` at the end.
+The tables in rtl/tables are generated by `make table` and committed. After any change to a leaf, the model or its bench, run `make table` and commit the tables, or the project row table_stale fails in CI.
+
+`make check` needs `signoff`, the project's sign-off command, which is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, and OpenROAD-flow-scripts in `$FLOW_HOME` (with Yosys), the SKY130 PDK under `$PDK_ROOT`, `PYTHON_EXE` naming a Python that has the klayout module (for `layout/draw.py`), and Python 3.11. The Python packages (numpy, pytest) come from `requirements.txt` into `build/venv`. CI runs `.ci/run`, which checks these tools, calls `make check`, prints its wall and CPU time, and prints `signoff/pending` at the end.
 
 ## Layout of the repository
 
@@ -104,8 +114,10 @@ make mismatch   # the iq bench with 200 mismatch samples at 2.1 and 2.5 GHz, out
 |---|---|
 | spice/ | one subcircuit a file, the parents hq_divider and hunter_quad, and the bench inductor |
 | layout/ | draw.py, the device primitives and every leaf's placement and wiring |
-| benches/ | ngspice testbenches, their post steps, and the bench's pFET reference mirror |
-| hunter_quad/ | measure.py, the zero-crossing measurements used by the post steps |
+| benches/ | ngspice testbenches, their post steps, the bench's pFET reference mirror, the model bench, and the band search's Icarus testbench and reset test |
+| hunter_quad/ | measure.py, the zero-crossing measurements used by the post steps, model.py, the model of frequency, phase noise and I/Q error, and table.py, which writes the VCO tables |
+| rtl/ | band_select.sv, the band search, and the generated VCO tables of its testbench |
+| flow/ | run.sh, the stock OpenROAD flow on the band search for sky130hd, with its configuration and constraints |
 | signoff/ | hunter_quad.toml with every row of the specification, one configuration of kind analog a drawn leaf, the copy of the locked limits, the pending list, and the crossing corners in crossings/ |
 | tests/ | pytest cases, their inputs in cases/, and the planted faults in faults/ |
-| doc/ | design review table, design failure notes, and the crossings and mismatch runs |
+| doc/ | the datasheet and its plots with the script that draws them, the design review table, design failure notes, and the crossings and mismatch runs |
