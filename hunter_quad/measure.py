@@ -1,5 +1,3 @@
-"""Zero-crossing measurements on waveforms written by ngspice's wrdata."""
-
 from pathlib import Path
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Frequency, phase noise and I/Q error of Hunter-Quad from its block simulations."""
-
 import json
 import math
 from pathlib import Path

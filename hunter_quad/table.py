@@ -1,5 +1,3 @@
-"""VCO frequency tables for the band-select testbench, from the model bench's parameters."""
-
 import subprocess
 import sys
 from pathlib import Path
