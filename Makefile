@@ -41,7 +41,9 @@ table: venv layout
 
 # OUTSIDE CI
 # every configuration's benches at the crossings of signoff/crossings/corners.toml, misses recorded
-# in build/crossings/NAME/spec/values.csv; mismatch rows are left to make mismatch
+# in build/crossings/NAME/spec/values.csv; mismatch rows are left to make mismatch, and the logic's
+# benches, which no analog corner bears on, are left out. The model bench has no committed table
+# at a crossing, so its table_stale row reads unmeasured there.
 CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,tt_passives_high,tt_passives_low,ff_hot_passives_high
 
 crossings: venv layout
@@ -49,7 +51,7 @@ crossings: venv layout
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  printf 'include = ["%s", "signoff/crossings/corners.toml"]\nname = "%s_crossings"\n' $$config $$name > build/crossings/$$name.toml; \
-	  benches=$$($(PYTHON) -c "import tomllib, sys; print(' '.join(b['name'] for b in tomllib.load(open(sys.argv[1], 'rb'))['bench']))" $$config); \
+	  benches=$$($(PYTHON) -c "import tomllib, sys; print(' '.join(b['name'] for b in tomllib.load(open(sys.argv[1], 'rb'))['bench'] if 'no_corners' not in b))" $$config); \
 	  signoff sim build/crossings/$$name.toml $$benches --corner $(CROSSINGS) --samples 0 --out build/crossings/$$name || status=1; \
 	done; exit $$status
 
