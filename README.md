@@ -30,7 +30,7 @@ The VCO tail reference follows both the range pin and the bank code. The tank's 
 
 ## Results
 
-Every leaf is drawn, and each figure below comes from the extraction of every leaf (capacitance only) unless its source says schematic. The assembly is not drawn, so the parents keep their estimated wire loads between the leaves. All figures come from run R4, `bash .ci/run` with an empty HOME in a clean clone of commit 5601fc8 (2026-12-24), in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN, and hunter_quad, which holds every locked row, ended SIGNOFF PASS. The datasheet in doc/ gives every figure with its source and run. They are the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless a corner is named.
+Every leaf is drawn, and each figure below comes from the extraction of every leaf (capacitance only) unless its source says schematic. The assembly is not drawn, so the parents keep their estimated wire loads between the leaves. All figures come from run R4, `bash .ci/run` with an empty HOME in a clean clone of commit 5601fc8 (2026-12-24), in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN, and hunter_quad, which holds every locked row, ended SIGNOFF PASS. Later commits changed no circuit, logic, model or limit. The datasheet in doc/ gives every figure with its source and run. They are the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless a corner is named.
 
 | Figure | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -72,6 +72,7 @@ The project's own rows on the whole circuit and its benches:
 | Varactor gate to channel, same cases | 2.0 V max | 1.96 V | ff_hot, range 1, code 15 | extraction | met |
 | vdd and ibias current with en low | 10 uA max | 8.45 uA | ff_hot | extraction | met |
 | Restart after en falls and rises | 100 ns max | 39.2 ns | ss_cold | extraction | met |
+| Model table against the committed band-select table | 1 count max | 0 counts | every corner | model | met |
 
 Each drawn leaf passes drc, lvs and pex in its own configuration, with one row on the block alone:
 

@@ -32,14 +32,6 @@ The band-select logic has its own ports.
 | code[3:0] | out | bank code, to code0 to code3 |
 | done | out | the code is final, and the receiver may release vctrl |
 
-## Band search
-
-The logic runs on div_clk alone. For each bit from the MSB down it sets the bit, waits one ref_clk period for the tank to settle, counts div_clk during 128 ref_clk periods, and keeps the bit while the count exceeds target. A fifth window then counts the neighbouring code, and the code whose count lies nearer the target is kept. A search takes five windows of about 130 ref_clk periods (26 us), after which done rises and code holds until the next search. target must be steady during a search. While en is low div_clk stops, so en low resets the logic through the rst_n synchroniser, and a start held high begins a fresh search when en rises again.
-
-After the stock sky130hd flow the logic covers 9776 um2 at 48% utilisation (run R4). The decision after each window is spread over eight div_clk cycles, with its subtractions taken in 4-bit slices, so that it meets a 5 ns div_clk period at the slow corner.
-
-The VCO tables that the testbench closes its loop around come from the model at vctrl 0.9 V at each sign-off corner (`make table`). A count is the VCO frequency times 3.2e-7, so one bank step is 5 to 13 counts. Each count can be off by one, so where a target lies within about one count of the midpoint between two codes the logic can keep the farther code. The testbench takes its targets at the quarter points and exact midpoints of each step, on codes, and beyond both ends of the bank.
-
 ## Operating conditions
 
 | Condition | Range |
@@ -51,9 +43,17 @@ The VCO tables that the testbench closes its loop around come from the model at 
 | Output load | 40 fF per side |
 | Sign-off corners | tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ff_hot (ff, 1.98 V, 85 C, passives low) |
 
+## Band search
+
+The logic runs on div_clk alone. For each bit from the MSB down it sets the bit, waits one ref_clk period for the tank to settle, counts div_clk during 128 ref_clk periods, and keeps the bit while the count exceeds target. A fifth window then counts the neighbouring code, and the code whose count lies nearer the target is kept. A search takes five windows of about 130 ref_clk periods (26 us), after which done rises and code holds until the next search. target must be steady during a search. While en is low div_clk stops, so en low resets the logic through the rst_n synchroniser, and a start held high begins a fresh search when en rises again.
+
+After the stock sky130hd flow the logic covers 9776 um2 at 48% utilisation (run R4). The decision after each window is spread over eight div_clk cycles, with its subtractions taken in 4-bit slices, so that it meets a 5 ns div_clk period at the slow corner.
+
+The VCO tables that the testbench closes its loop around come from the model at vctrl 0.9 V at each sign-off corner (`make table`). A count is the VCO frequency times 3.2e-7, so one bank step is 4.4 to 18 counts in these tables. Each count can be off by one, so where a target lies within about one count of the midpoint between two codes the logic can keep the farther code. The testbench takes its targets at the quarter points and exact midpoints of each step, on codes, and beyond both ends of the bank.
+
 ## Performance
 
-Each figure is the worst over the three sign-off corners unless a corner is named, and comes from run R4, `bash .ci/run` with an empty HOME in a clean clone of commit 5601fc8, in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN and hunter_quad ended SIGNOFF PASS. Later commits changed only documents, CI's tool checks and the layout of the band-select testbench, whose output stayed the same line for line. The analog blocks are every drawn leaf, extracted for capacitance, wired by the parents with estimated loads between them, since the assembly is not drawn. The source column says whether a figure comes from the extraction, the schematic (the parents' wiring estimate, the bench inductor) or the model.
+Each figure is the worst over the three sign-off corners unless a corner is named, and comes from run R4, `bash .ci/run` with an empty HOME in a clean clone of commit 5601fc8, in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN and hunter_quad ended SIGNOFF PASS. Later commits changed no circuit, logic, model or limit. They changed documents, CI's tool checks, the crossings target and the layout of the band-select testbench, whose output stayed the same line for line. The analog blocks are every drawn leaf, extracted for capacitance, wired by the parents with estimated loads between them, since the assembly is not drawn. The source column says whether a figure comes from the extraction, the schematic (the parents' wiring estimate, the bench inductor) or the model.
 
 ### Four phases in both ranges
 
