@@ -7,7 +7,7 @@ MIN_CROSSINGS = 4  # three whole periods
 
 # INPUT CHECKS
 
-def _as_record(time, *signals, allow_flat=False):
+def as_record(time, *signals, allow_flat=False):
     time = np.asarray(time, dtype=float)
     signals = [np.asarray(signal, dtype=float) for signal in signals]
     if time.ndim != 1 or time.size < 2:
@@ -78,18 +78,18 @@ def read_wrdata(path):
 # FREQUENCY, SWING AND PHASE
 
 def rising_crossings(time, signal, level=None):
-    time, (signal,) = _as_record(time, signal)
+    time, (signal,) = as_record(time, signal)
     return _crossings(time, signal, level)
 
 
 def frequency(time, signal):
-    time, (signal,) = _as_record(time, signal)
+    time, (signal,) = as_record(time, signal)
     crossings = _crossings(time, signal)
     return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
 
 
 def swing(time, signal):
-    time, (signal,) = _as_record(time, signal)
+    time, (signal,) = as_record(time, signal)
     crossings = _crossings(time, signal)
     window = signal[(time >= crossings[0]) & (time <= crossings[-1])]
     return float(window.max() - window.min())
@@ -107,7 +107,7 @@ def worst_ratio(time, reference, outputs, ratio):
 def least_period_swing(time, signal):
     # Each whole period on its own, so that a slow drift of the mean across
     # the record does not add to the swing.
-    time, (signal,) = _as_record(time, signal)
+    time, (signal,) = as_record(time, signal)
     crossings = _crossings(time, signal)
     first = np.searchsorted(time, crossings[:-1])
     last = np.searchsorted(time, crossings[1:], side="right")
@@ -119,7 +119,7 @@ def all_swing(time, signals, min_swing):
         raise ValueError("no signals")
     if not np.isfinite(min_swing) or min_swing <= 0.0:
         raise ValueError("min_swing must be positive")
-    time, signals = _as_record(time, *signals, allow_flat=True)
+    time, signals = as_record(time, *signals, allow_flat=True)
 
     # A stopped output has no whole period, or only ripple between its
     # crossings: both count as not swinging, not as a broken record.
@@ -137,7 +137,7 @@ def all_swing(time, signals, min_swing):
 
 
 def phase_lag(time, i_signal, q_signal):
-    time, (i_signal, q_signal) = _as_record(time, i_signal, q_signal)
+    time, (i_signal, q_signal) = as_record(time, i_signal, q_signal)
     i_crossings = _crossings(time, i_signal)
     q_crossings = _crossings(time, q_signal)
 
@@ -165,7 +165,7 @@ def phase_lag(time, i_signal, q_signal):
 def settle_time(time, reference, outputs, ratio, tolerance, min_swing):
     if not outputs:
         raise ValueError("no outputs")
-    time, (reference, *outputs) = _as_record(time, reference, *outputs)
+    time, (reference, *outputs) = as_record(time, reference, *outputs)
     reference_crossings = _crossings(time, reference)
 
     def reference_cycles(t):

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from hunter_quad import measure
+
 BOLTZMANN = 1.380649e-23
 L_DIFF_H = 2e-9  # bench inductor across the tank, two 1 nH halves
 INDUCTOR_Q = 8.0  # of each half at its range's band centre
@@ -307,14 +309,7 @@ def iq_sigma_deg(parameters):
 
 def fundamental(time, signal, frequency, periods):
     """Complex amplitude of the fundamental over the last whole periods of a record."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or signal.shape != time.shape or time.size < 2:
-        raise ValueError("time and signal must be 1-D records of one length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise ValueError("record holds NaN or inf")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time does not strictly increase")
+    time, (signal,) = measure.as_record(time, signal, allow_flat=True)
     if not frequency > 0 or periods < 1 or int(periods) != periods:
         raise ValueError("frequency must be positive and periods a whole number")
     end = time[-1]
