@@ -42,10 +42,8 @@ set ng_nomodcheck
 set norefvalue
 """
 
-CONTROLS = """* SUPPLY AND CONTROLS
+SUPPLY_AND_CODE = """* SUPPLY AND CONTROLS
 vsup vdd 0 {vdd}
-ven en_src 0 {vdd}
-ren en_src en 1k
 vrange range_src 0 {vdd*range}
 rrange range_src range 1k
 vcode0 code0_src 0 {vdd*(code-2*floor(code/2))}
@@ -56,6 +54,10 @@ rcode0 code0_src code0 1k
 rcode1 code1_src code1 1k
 rcode2 code2_src code2 1k
 rcode3 code3_src code3 1k
+"""
+
+CONTROLS = SUPPLY_AND_CODE + """ven en_src 0 {vdd}
+ren en_src en 1k
 
 * REFERENCE CURRENT
 .include {reference}
@@ -187,19 +189,7 @@ def fit_banks():
                           f"echo {block}_c_{range_}_{code} = $&c"]
             lines.append("destroy all")
     output = simulate("model_banks", deck_head("bank and range bank admittance")
-                      + ".param range=0\n.param code=0\n" + f"""
-vsup vdd 0 {{vdd}}
-vrange range_src 0 {{vdd*range}}
-rrange range_src range 1k
-vcode0 code0_src 0 {{vdd*(code-2*floor(code/2))}}
-vcode1 code1_src 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vcode2 code2_src 0 {{vdd*(floor(code/4)-2*floor(code/8))}}
-vcode3 code3_src 0 {{vdd*floor(code/8)}}
-rcode0 code0_src code0 1k
-rcode1 code1_src code1 1k
-rcode2 code2_src code2 1k
-rcode3 code3_src code3 1k
-
+                      + ".param range=0\n.param code=0\n" + SUPPLY_AND_CODE + f"""
 * the tank nodes sit at 0 V DC, as behind the grounded centre tap
 vbp bank_drive_p 0 dc 0 ac 0.5
 vbn bank_drive_n 0 dc 0 ac 0.5 180
@@ -380,8 +370,7 @@ def edge_slope(time, signal):
 def fit_noise(frequency):
     """Differential noise current density across the tank from .noise of the running
     rig's operating point, range 1, centre code."""
-    output = simulate("model_noise", "hq model: noise across the tank at rest\n"
-                      + f".include {HEADER}\n.include {NETLIST}\n" + tank_rig() + f"""
+    output = simulate("model_noise", deck_head("noise across the tank at rest") + tank_rig() + f"""
 * probe for the noise referred to a current across the tank
 inoise tank_p tank_n dc 0 ac 1
 .control
@@ -406,8 +395,7 @@ def check_runs():
         lines += [f"alterparam range = {range_}", f"alterparam code = {CHECK_CODE}",
                   f"alterparam vc = {CHECK_VCTRL_V}", "reset", "tran 5p 10n 4n 5p",
                   f"wrdata model_check_{range_}.txt v(tank_p) v(tank_n)", "destroy all"]
-    simulate("model_check", "hq model: transistor check at the centre code\n"
-             + f".include {HEADER}\n.include {NETLIST}\n" + tank_rig()
+    simulate("model_check", deck_head("transistor check at the centre code") + tank_rig()
              + ".save v(tank_p) v(tank_n)\n.control\n" + "\n".join(lines) + "\n.endc\n.end\n")
     result = []
     for range_ in (0, 1):
