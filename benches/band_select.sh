@@ -19,16 +19,12 @@ figure() {
 }
 
 # TABLES
-data='^[[:space:]]*[0-9A-Fa-f]+[[:space:]]*(//.*)?$'
-comment='^[[:space:]]*(//.*)?$'
-for corner in tt ss_cold ff_hot; do
-  file=$tables/vco_khz_$corner.hex
-  [ -f "$file" ] || die "missing table $file"
-  other=$(grep -c -v -E "$data|$comment" "$file" || true)
-  [ "$other" -eq 0 ] || die "$file: $other lines are neither a comment nor one hex number"
-  lines=$(grep -c -E "$data" "$file" || true)
-  [ "$lines" -eq 32 ] || die "$file: $lines data lines instead of 32"
-done
+# the model's own reader, which fails on a missing file, a garbled line or a wrong count
+python3 -c 'import sys
+from hunter_quad import table
+for corner in table.CORNERS:
+    table.read(table.committed_path(".", corner))' 2> "$work/tables.log" \
+  || die "unreadable table, see $work/tables.log"
 
 # COMPILE
 iverilog -g2012 -o "$work/bench.vvp" benches/band_select_tb.sv rtl/band_select.sv \
