@@ -91,7 +91,7 @@ The four planted faults are caught in R4: vco_tail_off (the VCO tail gate on vdd
 
 At tt the tuning bench's best code is 8 in both ranges (codes 5 and 7 at ss_cold, 10 and 8 at ff_hot). The code-15 tail moved from 8.4 mA (range 0) and 7.2 mA (range 1) in the first cut to 7.0 and 6.1 mA at tt, with 4.7 and 3.8 mA at code 0 (hand runs of the bias bench deck on the extracted bias block, commit 11576b9). Power at ff_hot is 36.8 mW, which no row limits. The top bench reports a peak device stress (stress_v) of 2.34 V at ff_hot in range 1. Every missed row stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet. The crossings and the 200-sample mismatch runs are recorded in the note "Crossings and mismatch" under doc/.
 
-R4 took 1607 s (26.8 min) of wall time on the 8-core build machine with nothing else running, and 163.8 min of CPU time (162.1 user and 1.7 system), which is what bounds a 2-core machine. Run R5, the same on commit 0a0f0e9, gave the same figures in 1549 s with 163.5 min of CPU time. The longest single runs in R4 were the tuning bench (about 6 min at each corner) and the whole-circuit bench (under 5 min per corner and range). The model bench took about 77 s of CPU per corner in R4 (its own count), and hand runs of `signoff sim` gave about 4.8 min of CPU for the flow bench and about 10 s for the band-select bench.
+R4 took 1607 s (26.8 min) of wall time on the 8-core build machine with nothing else running, and 163.8 min of CPU time (162.1 user and 1.7 system), which is what bounds a 2-core machine. Run R5, the same on commit 0a0f0e9, gave the same figures in 1549 s with 163.5 min of CPU time. The longest single runs in R4 were the tuning bench (about 6 min at each corner) and the whole-circuit bench (under 5 min per corner and range). The model bench took about 77 s of CPU per corner in R4 (its own count). A `signoff sim` of the flow bench on the tree of commit c45b82e took 4.9 min of CPU (4 min 35 s user, 16 s system), and one of the band-select bench on commit 244af8d took 8.4 s.
 
 ## Use
 

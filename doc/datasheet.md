@@ -53,7 +53,7 @@ The VCO tables that the testbench closes its loop around come from the model at 
 
 ## Performance
 
-Each figure is the worst over the three sign-off corners unless a corner is named, and comes from run R4, `bash .ci/run` with an empty HOME in a clean clone of commit 5601fc8, in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN and hunter_quad ended SIGNOFF PASS. Later commits changed no circuit, logic, model or limit. They changed documents, CI's tool checks, the crossings target and the layout of the band-select testbench, whose output stayed the same line for line. The analog blocks are every drawn leaf, extracted for capacitance, wired by the parents with estimated loads between them, since the assembly is not drawn. The source column says whether a figure comes from the extraction, the schematic (the parents' wiring estimate, the bench inductor) or the model.
+Each figure is the worst over the three sign-off corners unless a corner is named, and comes from run R4, `bash .ci/run` with an empty HOME in a clean clone of commit 5601fc8, in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN and hunter_quad ended SIGNOFF PASS. Later commits changed no circuit, logic, model or limit. They changed documents, CI's tool checks, the crossings target, and the code of the band-select testbench, its script and the model bench, whose outputs stayed the same. The analog blocks are every drawn leaf, extracted for capacitance, wired by the parents with estimated loads between them, since the assembly is not drawn. The source column says whether a figure comes from the extraction, the schematic (the parents' wiring estimate, the bench inductor) or the model.
 
 ### Four phases in both ranges
 
