@@ -22,9 +22,11 @@ $(VENV)/.done: requirements.txt
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-# every drawn leaf into build/layout; klayout.db is in PYTHON_EXE, not in the venv
+# every drawn cell into build/layout, one script a cell; klayout.db is in PYTHON_EXE, not in the venv
+DRAWN := $(basename $(notdir $(filter-out layout/primitives.py,$(wildcard layout/*.py))))
+
 layout:
-	$(PYTHON_EXE) layout/draw.py build/layout
+	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py build/layout || exit 1; done
 
 # every configuration, whole; the last line of each run is its verdict
 signoff: venv layout
