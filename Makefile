@@ -8,9 +8,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: sim check venv test layout signoff table crossings mismatch plots clean
 
+# both ranges side by side, each in its own folder
 sim: venv layout
-	signoff sim signoff/hunter_quad.toml top --corner tt --at range=0
-	signoff sim signoff/hunter_quad.toml top --corner tt --at range=1
+	signoff sim signoff/hunter_quad.toml top --corner tt --at range=0 --out build/sim/range0 > build/sim_range0.log 2>&1 & \
+	signoff sim signoff/hunter_quad.toml top --corner tt --at range=1 --out build/sim/range1 > build/sim_range1.log 2>&1; \
+	second=$$?; wait $$!; first=$$?; cat build/sim_range0.log build/sim_range1.log; test $$first -eq 0 -a $$second -eq 0
 
 venv: $(VENV)/.done
 
