@@ -4,7 +4,7 @@ module band_select (
   input  logic        rst_n,
   input  logic        en,
   input  logic        ref_clk,  // 25 MHz, sampled as data
-  input  logic        start,    // a rising edge, or a high level as reset ends, begins a search
+  input  logic        start,    // a level, held high until done
   input  logic [10:0] target,   // wanted count in 128 ref_clk periods, held during a search
   output logic [3:0]  code,
   output logic        done      // code final; the receiver holds vctrl at 0.9 V until then
@@ -29,14 +29,14 @@ module band_select (
 
   assign reset_n = reset_pipe[1];
 
-  // INPUT SYNCHRONISERS AND EDGES
-  // start and its last sample reset low, so a start held high begins a search again after
-  // every reset or en toggle. During a search start is ignored, and after it done and code
-  // hold until the next search begins.
+  // INPUT SYNCHRONISERS
+  // start is a level. A search begins while start is high and not yet answered, and
+  // answered resets low and clears whenever start is low, so a start held high searches
+  // again after every reset or en toggle. done and code hold until the next search begins.
   logic [2:0] ref_pipe;
-  logic [2:0] start_pipe;
+  logic [1:0] start_pipe;
   logic       ref_edge;
-  logic       start_edge;
+  logic       start_high;
 
   always_ff @(posedge div_clk or negedge reset_n)
     if (!reset_n) begin
@@ -48,7 +48,7 @@ module band_select (
     end
 
   assign ref_edge   = ref_pipe[1] & ~ref_pipe[2];
-  assign start_edge = start_pipe[1] & ~start_pipe[2];
+  assign start_high = start_pipe[1];
 
   // COUNT WINDOW
   // The window opens on the second ref edge after the code is set, which gives the tail
@@ -194,6 +194,7 @@ module band_select (
   logic [3:0]  result;      // search result so far
   logic [3:0]  trial_bit;
   logic [3:0]  next_result;
+  logic        answered;    // this high level of start has begun its search
 
   assign trial_bit   = CENTRE >> step[1:0];
   assign next_result = above ? code : code & ~trial_bit;
@@ -209,17 +210,24 @@ module band_select (
       kept       <= 1'b0;
       count_low  <= '0;
       count_high <= '0;
+      answered   <= 1'b0;
     end else if (!busy) begin
-      if (start_edge) begin
-        busy   <= 1'b1;
-        phase  <= '0;
-        done   <= 1'b0;
-        step   <= '0;
-        code   <= CENTRE;
-        result <= '0;
-        kept   <= 1'b0;
+      if (!start_high)
+        answered <= 1'b0;
+      else if (!answered) begin
+        answered <= 1'b1;
+        busy     <= 1'b1;
+        phase    <= '0;
+        done     <= 1'b0;
+        step     <= '0;
+        code     <= CENTRE;
+        result   <= '0;
+        kept     <= 1'b0;
       end
     end else begin
+      if (!start_high)
+        answered <= 1'b0;
+
       // window_end never meets phase 8, because edges holds at 0 while a decision runs,
       // so the two stay apart to keep the slow window compare off the search registers
       if (window_end)
