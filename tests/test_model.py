@@ -11,8 +11,10 @@ KT_300 = model.BOLTZMANN * 300.0
 
 
 def flat_parameters(side_pf=4.0, current_ma=4.0, bits_ff=(100.0, 200.0, 400.0, 800.0)):
-    """Every block independent of amplitude and tail, and lossless but for the inductor.
-    Code 0 in either range has side_pf of capacitance per side."""
+    """Every block independent of amplitude and tail. Code 0 in either range has side_pf
+    of capacitance per side. In range 1 a side loses 0.5 mS to the divider, 0.3 mS to the
+    bank plus 0.05, 0.1, 0.2 and 0.4 mS for its bits, and 0.4 mS to the range bank. The
+    latch and buffer edge slopes differ by four, so a swap of the two shows."""
     bank_pf = 1.0
     tank_v = np.linspace(-0.9, 0.9, 19).tolist()
     return {
@@ -20,11 +22,11 @@ def flat_parameters(side_pf=4.0, current_ma=4.0, bits_ff=(100.0, 200.0, 400.0, 8
         "temperature_c": 300.0 - 273.15,
         "wiring_f": 0.2e-12,
         "tail_a": [[4e-3 + 1e-4 * code for code in range(16)] for _ in (0, 1)],
-        "divider": {"capacitance_f": [0.3e-12, 0.3e-12], "conductance_s": [0.0, 0.0]},
-        "bank": {"capacitance_f": [bank_pf * 1e-12] * 2, "conductance_s": [0.0, 0.0],
+        "divider": {"capacitance_f": [0.3e-12, 0.3e-12], "conductance_s": [0.6e-3, 0.5e-3]},
+        "bank": {"capacitance_f": [bank_pf * 1e-12] * 2, "conductance_s": [0.2e-3, 0.3e-3],
                  "bit_capacitance_f": [[b * 1e-15 for b in bits_ff]] * 2,
-                 "bit_conductance_s": [[0.0] * 4] * 2},
-        "range_bank": {"capacitance_f": [0.5e-12, 0.5e-12], "conductance_s": [0.0, 0.0]},
+                 "bit_conductance_s": [[0.05e-3, 0.1e-3, 0.2e-3, 0.4e-3]] * 2},
+        "range_bank": {"capacitance_f": [0.5e-12, 0.5e-12], "conductance_s": [0.7e-3, 0.4e-3]},
         "varactor": {"vctrl_v": [0.3, 1.5], "tank_v": tank_v,
                      "capacitance_f": [[1e-12] * len(tank_v)] * 2},
         # the remainder of side_pf sits in the core
@@ -32,9 +34,9 @@ def flat_parameters(side_pf=4.0, current_ma=4.0, bits_ff=(100.0, 200.0, 400.0, 8
                   "current_a": [[current_ma * 1e-3] * 2] * 2,
                   "capacitance_f": [[(side_pf - 3.0) * 1e-12] * 2] * 2} for _ in (0, 1)],
         "noise": {"current_a2_hz": 4 * 4 * KT_300 * 5e-3},
-        "iq": {"clock_offset_v": 1e-3, "clock_slope_v_s": 1e10, "latch_offset_v": 1e-12,
-               "latch_slope_v_s": 1e10, "buffer_offset_v": 1e-12, "buffer_load_offset_v": 1e-12,
-               "buffer_slope_v_s": 1e10, "output_hz": 1.25e9},
+        "iq": {"clock_offset_v": 1e-3, "clock_slope_v_s": 1e10, "latch_offset_v": 2e-3,
+               "latch_slope_v_s": 0.5e10, "buffer_offset_v": 1e-12, "buffer_load_offset_v": 1e-12,
+               "buffer_slope_v_s": 2e10, "output_hz": 1.25e9},
     }
 
 
@@ -93,13 +95,30 @@ def test_code_and_range_outside_fail():
 # AMPLITUDE
 
 def test_amplitude_balances_the_loss():
-    # a flat 4 mA against the inductor alone: A = I / G
+    # A = I / G. At code 0 of range 1 (2.49698 GHz), 1.9635 ohm in series with 15.689 ohm
+    # of reactance is 7.854 mS a side. With 0.5 mS of divider, 0.3 mS of bank and 0.4 mS of
+    # range bank, G = 9.054 mS and 4 mA holds 0.4418 V. Without the bank loss it would be
+    # 0.4569 V, without the divider's 0.4676 V, without the range bank's 0.4622 V.
     parameters = flat_parameters(current_ma=4.0)
-    frequency = model.frequency_hz(parameters, 1, 0, 0.9)
-    expected = 4e-3 / model.inductor_s(1, frequency)
-    assert model.amplitude_v(parameters, 1, 0, 0.9) == pytest.approx(expected, rel=1e-6)
-    # 1.9635 ohm in series with 15.69 ohm of reactance: Rp = 127.3 ohm a side
-    assert model.amplitude_v(parameters, 1, 0, 0.9) == pytest.approx(0.5093, rel=1e-3)
+    assert model.amplitude_v(parameters, 1, 0, 0.9) == pytest.approx(0.44179, rel=2e-4)
+
+
+def test_amplitude_takes_the_bits_losses():
+    # Code 5 adds 0.5 pF a side, so 4.5 pF gives 2.35187 GHz, where the inductor half is
+    # 1.9635 ohm with 14.777 ohm, 8.836 mS. Bits 0 and 2 add 0.05 and 0.2 mS to the bank's
+    # 0.3 mS, so G = 8.836 + 0.5 + 0.55 + 0.4 = 10.286 mS and A = 4 mA / G = 0.3889 V.
+    parameters = flat_parameters(current_ma=4.0)
+    assert model.frequency_hz(parameters, 1, 5, 0.9) == pytest.approx(2.35187e9, rel=2e-5)
+    assert model.amplitude_v(parameters, 1, 5, 0.9) == pytest.approx(0.38889, rel=2e-4)
+
+
+def test_losses_follow_the_range():
+    # Range 0's inductor half is 1.6493 ohm, which lowers 2.51646 GHz to 2.50273 GHz, where
+    # it is 6.597 mS a side with 15.725 ohm. Its own divider, bank and range bank lose 0.6,
+    # 0.2 and 0.7 mS: 8.097 mS, so 4 mA holds 0.4940 V.
+    parameters = flat_parameters(current_ma=4.0)
+    assert model.frequency_hz(parameters, 0, 0, 0.9) == pytest.approx(2.50273e9, rel=2e-5)
+    assert model.amplitude_v(parameters, 0, 0, 0.9) == pytest.approx(0.49399, rel=2e-4)
 
 
 def test_amplitude_follows_the_tail():
@@ -110,8 +129,9 @@ def test_amplitude_follows_the_tail():
         entry["tail_a"] = [4e-3, 5.5e-3]
     for code, current in ((0, 2e-3), (5, 2e-3 + 2e-3 / 3), (15, 4e-3)):
         frequency = model.frequency_hz(parameters, 1, code, 0.9)
-        assert model.amplitude_v(parameters, 1, code, 0.9) == pytest.approx(
-            current / model.inductor_s(1, frequency), rel=1e-6)
+        loss = model.loss_s(parameters, 1, code, frequency)
+        assert model.amplitude_v(parameters, 1, code, 0.9) == pytest.approx(current / loss,
+                                                                           rel=1e-6)
 
 
 def test_core_interpolates_in_amplitude_and_tail():
@@ -172,14 +192,27 @@ def leeson_by_hand(noise_a2_hz, amplitude, c_diff, r_diff, f0, offset):
     return 10 * math.log10(noise_a2_hz * impedance ** 2 / (2 * amplitude) ** 2) - 6.0206
 
 
+def test_tank_q_known_answer():
+    # Code 8 of range 1: 4.8 pF a side, 2.27585 GHz, and the inductor half is 1.9635 ohm
+    # with 14.300 ohm, 9.425 mS. The bank adds 0.3 + 0.4 mS, the divider 0.5 and the range
+    # bank 0.4: G = 11.025 mS, Rdiff = 181.41 ohm, and Q = 2 pi f (2.4 pF) Rdiff = 6.226.
+    # Without the bank loss Q would be 6.648, without the divider's 6.522.
+    parameters = flat_parameters(current_ma=4.0)
+    assert model.frequency_hz(parameters, 1, 8, 0.9) == pytest.approx(2.27585e9, rel=2e-5)
+    assert model.tank_q(parameters, 1, 8, 0.9) == pytest.approx(6.2258, rel=2e-4)
+
+
 def test_phase_noise_known_answer():
+    # At code 8 of range 1 (above): A = 4 mA / 11.025 mS = 0.3628 V, and the synthetic
+    # noise gives F = 4 * 5 mS / (11.025 mS / 2) = 3.628. Leeson's formula then gives
+    # -121.60 dBc/Hz at the tank, -127.62 after the divide-by-two.
     parameters = flat_parameters(current_ma=4.0)
     amplitude, c_diff, f0 = model.operating_point(parameters, 1, 8, 0.9)
-    r_diff = 2 / model.inductor_s(1, f0)
+    r_diff = 2 / 11.0248e-3
     expected = leeson_by_hand(parameters["noise"]["current_a2_hz"], amplitude, c_diff, r_diff,
                               f0, 1e6)
     assert model.phase_noise_dbc(parameters, 1e6) == pytest.approx(expected, abs=0.01)
-    assert model.phase_noise_dbc(parameters, 1e6) == pytest.approx(-128.98, abs=0.05)
+    assert model.phase_noise_dbc(parameters, 1e6) == pytest.approx(-127.62, abs=0.01)
 
 
 def test_phase_noise_scales():
@@ -196,11 +229,10 @@ def test_phase_noise_scales():
 
 
 def test_noise_factor():
-    # the synthetic noise is four times that of a 200 ohm differential tank loss
+    # The synthetic noise is four times that of a 200 ohm differential loss, against the
+    # tank's 11.025 mS a side at code 8 of range 1 (above): F = 4 * 5 / 5.5124 = 3.6282.
     parameters = flat_parameters()
-    f0 = model.frequency_hz(parameters, 1, 8, 0.9)
-    g_diff = model.inductor_s(1, f0) / 2
-    assert model.noise_factor(parameters) == pytest.approx(4 * 5e-3 / g_diff, rel=1e-6)
+    assert model.noise_factor(parameters) == pytest.approx(3.6282, rel=1e-4)
 
 
 def test_phase_noise_needs_a_positive_offset():
@@ -211,16 +243,25 @@ def test_phase_noise_needs_a_positive_offset():
 # I/Q ERROR
 
 def test_iq_sigma_known_answer():
-    # 1 mV against 10 V/ns is 0.1 ps for each of two latches: 0.0636 deg at 1.25 GHz
-    assert model.iq_sigma_deg(flat_parameters()) == pytest.approx(0.06364, rel=1e-3)
+    # The clock's 1 mV against 10 V/ns is 0.1 ps and the latch's 2 mV against 5 V/ns is
+    # 0.4 ps. Two draws of each: sqrt(2 (0.01 + 0.16)) = 0.5831 ps, 0.26239 deg at 1.25 GHz.
+    # With the latch and buffer slopes swapped the latch term would be 0.1 ps, 0.0900 deg.
+    assert model.iq_sigma_deg(flat_parameters()) == pytest.approx(0.26239, rel=1e-4)
 
 
 def test_iq_sigma_adds_terms_in_quadrature():
+    # The buffer's 1.5 mV pair offset moves the latch output's edge, 5 V/ns: 0.3 ps. Its
+    # 1.2 mV load offset moves its own edge, 20 V/ns: 0.06 ps. Then
+    # sqrt(2 (0.01 + 0.16 + 0.09 + 0.0036)) = 0.72609 ps, 0.32674 deg. With the latch and
+    # buffer slopes swapped, sqrt(2 (0.01 + 0.01 + 0.005625 + 0.0576)) = 0.40797 ps, 0.18359 deg.
     parameters = flat_parameters()
-    parameters["iq"]["buffer_offset_v"] = 1e-3
-    assert model.iq_sigma_deg(parameters) == pytest.approx(0.06364 * math.sqrt(2), rel=1e-3)
+    parameters["iq"]["buffer_offset_v"] = 1.5e-3
+    parameters["iq"]["buffer_load_offset_v"] = 1.2e-3
+    assert model.iq_sigma_deg(parameters) == pytest.approx(0.32674, rel=1e-4)
+    # a clock slope of 5 V/ns doubles the clock term to 0.2 ps: sqrt(2 (0.04 + 0.2536)) ps,
+    # 0.34483 deg
     parameters["iq"]["clock_slope_v_s"] = 0.5e10
-    assert model.iq_sigma_deg(parameters) == pytest.approx(0.06364 * math.sqrt(5), rel=1e-3)
+    assert model.iq_sigma_deg(parameters) == pytest.approx(0.34483, rel=1e-4)
 
 
 # FITTING
