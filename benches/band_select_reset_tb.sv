@@ -91,6 +91,12 @@ module band_select_reset_tb;
     ref_known = 1'b1;
     start = 1'b1;
     sample_cycles(2000);
+
+    // start held high after reset must have begun a search, which by now has left the
+    // centre code, since a 151.5 MHz div_clk counts about 776 against a target of 700
+    if (code === 4'b1000 || code_enable_only === 4'b1000)
+      $display("error: no search after reset with start high, codes %b and %b", code,
+               code_enable_only);
     start = 1'bx;
     target = 'x;
     en = 1'bx;

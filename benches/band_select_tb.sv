@@ -26,8 +26,10 @@ module band_select_tb;
   string       table_dir;
   int          corner_now;
   int          range_now;
+  real         scale = 1.0;  // VCO over the table, for runs off the model
   int          failures;
   int          cases;
+  int          windows;
 
   function automatic string corner_name(input int corner);
     case (corner)
@@ -54,6 +56,11 @@ module band_select_tb;
 
   function automatic real table_count(input int corner, input int range_sel, input int code_sel);
     return khz[corner * 32 + range_sel * 16 + code_sel] * COUNTS_PER_KHZ;
+  endfunction
+
+  // div_clk cycles in exactly 128 ref periods at the frequency the VCO runs at
+  function automatic real window_count(input int code_sel);
+    return table_count(corner_now, range_now, code_sel) * scale;
   endfunction
 
   function automatic logic [10:0] rounded(input real count);
@@ -89,7 +96,7 @@ module band_select_tb;
       $display("FAIL code unknown at %0t with the VCO running", $realtime);
       wait (!$isunknown(code) || vco_running !== 1'b1);
     end else begin
-      #(8.0e6 / khz[corner_now * 32 + range_now * 16 + code]);
+      #(8.0e6 / (khz[corner_now * 32 + range_now * 16 + code] * scale));
       if (vco_running === 1'b1 || div_clk) div_clk = ~div_clk;
     end
   end
@@ -106,27 +113,66 @@ module band_select_tb;
     $display("FAIL %s", what);
   endtask
 
-  task automatic check_code(input string label, input logic [10:0] wanted);
-    real best;
-    real got;
-    int  nearest;
-    best = 1.0e9;
-    nearest = 0;
-    for (int k = 0; k < 16; k++)
-      if (distance(table_count(corner_now, range_now, k), wanted) < best) begin
-        best = distance(table_count(corner_now, range_now, k), wanted);
-        nearest = k;
+  // WINDOW COUNTS
+  // Every count the logic closes a window on is checked against the exact window length,
+  // and kept by code until the next reset, for the decision check. A code counted twice
+  // can read one count apart, so its least and greatest readings are kept beside the last.
+  logic [10:0] measured [0:15];  // last reading, the one the decision uses
+  logic [10:0] least [0:15];
+  logic [10:0] greatest [0:15];
+  bit          counted [0:15];
+
+  always @(negedge dut.reset_n)
+    foreach (counted[k]) counted[k] = 1'b0;
+
+  always @(posedge div_clk)
+    if (dut.window_end === 1'b1) begin
+      windows++;
+      if ($isunknown(dut.count) || $isunknown(dut.code)) begin
+        fail($sformatf("window closed at %0t with an unknown count or code", $realtime));
+      end else begin
+        if (distance(dut.count, window_count(dut.code)) > 1.0)
+          fail($sformatf("window of code %0d counted %0d, exact length %.2f", dut.code,
+                         dut.count, window_count(dut.code)));
+        if (!counted[dut.code] || dut.count < least[dut.code]) least[dut.code] = dut.count;
+        if (!counted[dut.code] || dut.count > greatest[dut.code]) greatest[dut.code] = dut.count;
+        measured[dut.code] = dut.count;
+        counted[dut.code] = 1'b1;
       end
+    end
+
+  // The final code and a neighbour must both have been counted, and their readings must
+  // straddle the target, or lie on the same side of it at an end of the bank. Of the two
+  // last readings, the one nearer the target must be the code kept.
+  task automatic check_code(input string label, input logic [10:0] wanted);
+    int  pairs;
+    int  other;
+    real kept_distance;
     if ($isunknown(code)) begin
       fail($sformatf("%s: code unknown", label));
       return;
     end
-    got = distance(table_count(corner_now, range_now, code), wanted);
-    $display("%s %s: target %0d, code %0d (count %.1f), nearest %0d (count %.1f)",
-             got <= best + 1.0 ? "pass" : "FAIL", label, wanted, code,
-             table_count(corner_now, range_now, code), nearest,
-             table_count(corner_now, range_now, nearest));
-    if (got > best + 1.0) failures++;
+    if (!counted[code]) begin
+      fail($sformatf("%s: code %0d was never counted", label, code));
+      return;
+    end
+    kept_distance = distance(measured[code], wanted);
+    pairs = 0;
+    for (int low = int'(code) - 1; low <= int'(code); low++) begin
+      if (low < 0 || low > 14 || !counted[low] || !counted[low + 1]) continue;
+      if (!(greatest[low] > wanted && least[low + 1] <= wanted)
+          && !(low == 14 && greatest[15] > wanted)
+          && !(low == 0 && least[0] <= wanted)) continue;
+      pairs++;
+      other = low == int'(code) ? low + 1 : low;
+      $display("%s %s: target %0d, code %0d (count %0d, table %.1f), code %0d (count %0d)",
+               kept_distance <= distance(measured[other], wanted) ? "pass" : "FAIL", label,
+               wanted, code, measured[code], window_count(code), other, measured[other]);
+      if (kept_distance > distance(measured[other], wanted)) failures++;
+    end
+    if (pairs == 0)
+      fail($sformatf("%s: target %0d, code %0d, no counted neighbour on the far side", label,
+                     wanted, code));
   endtask
 
   // Waits for done to rise, counting ref periods; false on a time-out.
@@ -151,15 +197,29 @@ module band_select_tb;
     end
   endtask
 
-  // Sets the table and target, and raises start a few ref periods after it was low.
-  task automatic begin_search(input int corner, input int range_sel, input logic [10:0] wanted);
+  // Drops start for low_periods, in which done and code must hold, then sets the table
+  // and target and raises start again.
+  task automatic restart(input int corner, input int range_sel, input logic [10:0] wanted,
+                         input int low_periods);
+    logic       was_done;
+    logic [3:0] was_code;
     cases++;
+    was_done = done;
+    was_code = code;
     start = 1'b0;
-    repeat (3) @(posedge ref_clk);
+    repeat (low_periods) begin
+      @(posedge ref_clk);
+      if (was_done === 1'b1 && (done !== 1'b1 || code !== was_code))
+        fail($sformatf("result not held while start was low, case %0d", cases));
+    end
     corner_now = corner;
     range_now = range_sel;
     target = wanted;
     start = 1'b1;
+  endtask
+
+  task automatic begin_search(input int corner, input int range_sel, input logic [10:0] wanted);
+    restart(corner, range_sel, wanted, 3);
   endtask
 
   // Waits for done, then checks the code and that it holds.
@@ -174,7 +234,7 @@ module band_select_tb;
     check_hold(label);
   endtask
 
-  // A rising edge of start begins the search; done must fall, then rise with the nearest code.
+  // start rises after a finished search; done must fall, then rise with the nearer code.
   task automatic search(input int corner, input int range_sel, input logic [10:0] wanted,
                         input string kind);
     string label;
@@ -218,9 +278,102 @@ module band_select_tb;
     end_search(label, wanted);
   endtask
 
+  // START HELD THROUGH EN
+  // Rising en to the next fall, in ref periods: the settling period, every count window,
+  // the decision after the first one, and a fall after done, which starts a new search.
+  function automatic int gap(input int index);
+    case (index % 9)
+      0: return 0;
+      1: return 1;
+      2: return 64;
+      3: return 131;
+      4: return 197;
+      5: return 329;
+      6: return 463;
+      7: return 598;
+      default: return 700;
+    endcase
+  endfunction
+
+  // start stays high while en falls nine times at spread times and lengths; the search
+  // must begin again by itself after each, and end within SEARCH_LIMIT of the last.
+  task automatic scattered(input int corner, input int range_sel, input logic [10:0] wanted,
+                           input int first);
+    string label;
+    real   fall_ns;
+    real   low_ns;
+    label = $sformatf("%s range %0d start held, en low at spread times from gap %0d",
+                      corner_name(corner), range_sel, first);
+    begin_search(corner, range_sel, wanted);
+    for (int toggle = 0; toggle < 9; toggle++) begin
+      fall_ns = 3.1 + 7.7 * ((first + toggle) % 5);
+      low_ns = toggle % 3 == 0 ? 4.0 : toggle % 3 == 1 ? 55.0 : 730.0;
+      repeat (gap(first + toggle)) @(posedge ref_clk);
+      #(fall_ns);
+      en = 1'b0;
+      #1;
+      if (done !== 1'b0) fail($sformatf("%s: done high with en low", label));
+      #(low_ns);
+      en = 1'b1;
+    end
+    end_search(label, wanted);
+  endtask
+
+  // en and start rise together after en was low for low_ns, or start leads en by lead_ns
+  task automatic with_enable(input int corner, input int range_sel, input logic [10:0] wanted,
+                             input real low_ns, input real lead_ns);
+    string label;
+    label = $sformatf("%s range %0d start raised %.0f ns before en", corner_name(corner),
+                      range_sel, lead_ns);
+    cases++;
+    start = 1'b0;
+    @(posedge ref_clk);
+    #(9.7);
+    en = 1'b0;
+    #(low_ns - lead_ns);
+    corner_now = corner;
+    range_now = range_sel;
+    target = wanted;
+    start = 1'b1;
+    #(lead_ns);
+    en = 1'b1;
+    end_search(label, wanted);
+  endtask
+
+  // start falls and rises again inside a search. The search runs on and a second one
+  // follows it, because the new level has not been answered, and done must not rise
+  // between the two.
+  task automatic dropped_inside(input int corner, input int range_sel, input logic [10:0] wanted);
+    string label;
+    real   raised_ns;
+    real   periods;
+    label = $sformatf("%s range %0d start low for 2 periods inside a search",
+                      corner_name(corner), range_sel);
+    begin_search(corner, range_sel, wanted);
+    repeat (200) @(posedge ref_clk);
+    start = 1'b0;
+    repeat (2) @(posedge ref_clk);
+    start = 1'b1;
+    raised_ns = $realtime;
+
+    // done is watched on every div_clk edge, so a one-cycle pulse is seen
+    while (done !== 1'b1 && $realtime - raised_ns < 2 * SEARCH_LIMIT * REF_PERIOD_NS)
+      @(posedge div_clk);
+    if (done !== 1'b1) begin
+      fail($sformatf("%s: no done within %0d ref periods", label, 2 * SEARCH_LIMIT));
+      return;
+    end
+
+    // the first search had about 450 periods left, and the second takes about 650
+    periods = ($realtime - raised_ns) / REF_PERIOD_NS;
+    if (periods < 600.0)
+      fail($sformatf("%s: done rose %.0f ref periods after start rose again", label, periods));
+    check_code(label, wanted);
+    check_hold(label);
+  endtask
+
   // CASES
   initial begin
-    bit          finished;
     int          which_corner;
     int          which_range;
     int          tried;
@@ -228,6 +381,7 @@ module band_select_tb;
 
     failures = 0;
     cases = 0;
+    windows = 0;
     if (!$value$plusargs("tables=%s", table_dir)) table_dir = "rtl/tables";
     load_tables;
     corner_now = 0;
@@ -288,24 +442,49 @@ module band_select_tb;
       interrupted(2 - which_corner, 1 - which_range, wanted, 1'b0, 130 * window + 30, 18.0, 1.0);
     end
 
-    // a start pulse of one ref period begins a search as well
-    cases++;
-    start = 1'b0;
-    repeat (3) @(posedge ref_clk);
-    corner_now = 0;
-    range_now = 1;
-    target = between(0, 1, 7, 0.75);
-    start = 1'b1;
-    @(posedge ref_clk);
-    start = 1'b0;
-    wait_done(finished);
-    if (!finished) begin
-      fail("tt range 1 start pulse: no done");
-    end else begin
-      check_code("tt range 1 start pulse", target);
-      check_hold("tt range 1 start pulse");
-    end
+    // start held high through en toggles, and raised with en
+    for (int first = 0; first < 9; first += 2)
+      scattered(first % 3, first % 2, between(first % 3, first % 2, 3 + first, 0.4), first);
+    with_enable(0, 0, between(0, 0, 9, 0.5), 200.0, 0.0);
+    with_enable(1, 1, between(1, 1, 2, 0.6), 1000.0, 0.0);
+    with_enable(2, 0, between(2, 0, 12, 0.3), 200.0, 100.0);
 
+    // start dropped for one ref period after done, and held high long after done
+    for (int k = 0; k < 3; k++) begin
+      restart(k, 1 - k % 2, between(k, 1 - k % 2, 4 + 3 * k, 0.55), 1);
+      end_search($sformatf("%s range %0d start low one period", corner_name(k), 1 - k % 2),
+                 between(k, 1 - k % 2, 4 + 3 * k, 0.55));
+    end
+    repeat (300) begin
+      @(posedge ref_clk);
+      if (done !== 1'b1) begin
+        fail("done fell with start held high after the search");
+        break;
+      end
+    end
+    dropped_inside(1, 0, between(1, 0, 10, 0.45));
+
+    // targets near mid-step, where either code can be the nearer by the measured counts
+    for (int corner = 0; corner < 3; corner++)
+      for (int range_sel = 0; range_sel < 2; range_sel++)
+        for (int k = 0; k < 15; k++)
+          for (real share = 0.35; share < 0.66; share += 0.1)
+            search(corner, range_sel, between(corner, range_sel, k, share),
+                   $sformatf("code %0d, %.2f of the step", k, share));
+
+    // a VCO 3% off the model's table, with the table's targets
+    for (int step = -1; step <= 1; step += 2) begin
+      scale = 1.0 + 0.03 * step;
+      for (int corner = 0; corner < 3; corner++)
+        for (int range_sel = 0; range_sel < 2; range_sel++)
+          for (int k = 0; k < 15; k++)
+            for (real share = 0.35; share < 0.66; share += 0.3)
+              search(corner, range_sel, between(corner, range_sel, k, share),
+                     $sformatf("VCO at %.2f, code %0d, %.2f of the step", scale, k, share));
+    end
+    scale = 1.0;
+
+    $display("windows = %0d", windows);
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;

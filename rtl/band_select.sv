@@ -195,6 +195,11 @@ module band_select (
   logic [3:0]  trial_bit;
   logic [3:0]  next_result;
   logic        answered;    // this high level of start has begun its search
+  logic        renewed;     // start fell and rose again during the search
+
+  // A level raised again during a search is served by a fresh search that follows at
+  // once, so done stays low at the end rather than pulse high for a cycle.
+  assign renewed = start_high & ~answered;
 
   assign trial_bit   = CENTRE >> step[1:0];
   assign next_result = above ? code : code & ~trial_bit;
@@ -251,7 +256,7 @@ module band_select (
             code <= next_result | (trial_bit >> 1);
           else if (next_result == 4'd15) begin
             busy <= 1'b0;
-            done <= 1'b1;
+            done <= !renewed;
           end else if (kept || above)
             code <= next_result + 4'd1;
           else
@@ -259,7 +264,7 @@ module band_select (
         end else begin
           code <= lower_wins ? result : result + 4'd1;
           busy <= 1'b0;
-          done <= 1'b1;
+          done <= !renewed;
         end
       end
     end
