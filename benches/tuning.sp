@@ -24,9 +24,11 @@ foreach r 0 1
     alterparam vc = 0.9
     reset
     tran 5p 10n 4n 5p
-    meas tran ta when v(tank_p)=v(tank_n) rise=1 from=5n > /dev/null
-    meas tran tb when v(tank_p)=v(tank_n) rise=7 from=5n > /dev/null
+    meas tran ta when v(tank_p)=v(tank_n) rise=1 from=6n > /dev/null
+    meas tran tb when v(tank_p)=v(tank_n) rise=7 from=6n > /dev/null
     let f = 6 / (tb - ta)
+    set trialname = "$&trial"
+    wrdata tuning_{$band}_{$trialname}_search.txt v(tank_p) v(tank_n)
     if f > $fc
       set code = "$&trial"
     end
@@ -45,8 +47,8 @@ foreach r 0 1
       alterparam vc = $v
       reset
       tran 5p 10n 4n 5p
-      meas tran ta when v(tank_p)=v(tank_n) rise=1 from=5n > /dev/null
-      meas tran tb when v(tank_p)=v(tank_n) rise=7 from=5n > /dev/null
+      meas tran ta when v(tank_p)=v(tank_n) rise=1 from=6n > /dev/null
+      meas tran tb when v(tank_p)=v(tank_n) rise=7 from=6n > /dev/null
       let f = 6 / (tb - ta)
       if $v = 0.3
         set fup = "$&f"

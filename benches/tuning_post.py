@@ -8,7 +8,14 @@ from hunter_quad import measure
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 CENTRES_HZ = {"low": 2.1e9, "high": 2.5e9}
-SETTLED_S = 5e-9
+# At 5 ns the range 0 tank still grows by 2% a period at tt, under 1% from 6 ns on.
+SETTLED_S = 6e-9
+TANK_FLOOR_V = 0.30  # peak per side
+STEADY_TOLERANCE = 0.02
+
+
+class DeadTank(Exception):
+    pass
 
 
 def tank(band, code, point):
@@ -17,7 +24,17 @@ def tank(band, code, point):
     return time[window], tank_p[window], tank_n[window]
 
 
+def steady(band, code, point):
+    """Least peak amplitude per side, from a tank that holds its floor and is steady."""
+    time, tank_p, tank_n = tank(band, code, point)
+    try:
+        return measure.steady_amplitude(time, [tank_p, tank_n], TANK_FLOOR_V, STEADY_TOLERANCE)
+    except ValueError as error:
+        raise DeadTank(f"code {code} at {point}: {error}") from None
+
+
 def frequency(band, code, point):
+    steady(band, code, point)
     time, tank_p, tank_n = tank(band, code, point)
     return measure.frequency(time, tank_p - tank_n)
 
@@ -35,14 +52,14 @@ def deck_codes():
     return codes
 
 
-failed = False
-codes_walked = deck_codes()
-for band, centre in CENTRES_HZ.items():
-    if band not in codes_walked:
-        print(f"{band}: the deck printed no best code")
-        failed = True
-        continue
-    best = codes_walked[band]
+def band_figures(band, centre, best):
+    # SEARCH RUNS
+    # the four trial codes set where the walk starts, so their tanks must hold as well
+    searched = sorted(RUN.glob(f"tuning_{band}_*_search.txt"))
+    if len(searched) != 4:
+        raise DeadTank(f"{len(searched)} search waveforms, 4 expected")
+    for path in searched:
+        steady(band, path.name.split("_")[2], "search")
 
     # MARGIN AT THE DECK'S CODE
     f_up = frequency(band, best, "up")
@@ -57,15 +74,35 @@ for band, centre in CENTRES_HZ.items():
     reach = min((f_up - f_mid) / step_up, (f_mid - f_down) / step_down)
 
     # AMPLITUDE AT 0.9 V
-    time, tank_p, tank_n = tank(band, best, "mid")
-    tank_mv = 1000 * min(measure.swing(time, side) for side in (tank_p, tank_n)) / 2
+    tank_mv = 1000 * steady(band, best, "mid")
 
-    print(f"{band}_margin_mhz = {margin / 1e6:.2f}")
-    print(f"{band}_reach_steps = {reach:.3f}")
-    print(f"{band}_f03_mhz = {f_up / 1e6:.2f}")
-    print(f"{band}_f09_mhz = {f_mid / 1e6:.2f}")
-    print(f"{band}_f15_mhz = {f_down / 1e6:.2f}")
-    print(f"{band}_step_mhz = {min(step_up, step_down) / 1e6:.2f}")
-    print(f"{band}_tank_mv = {tank_mv:.1f}")
+    return {
+        "margin_mhz": f"{margin / 1e6:.2f}",
+        "reach_steps": f"{reach:.3f}",
+        "f03_mhz": f"{f_up / 1e6:.2f}",
+        "f09_mhz": f"{f_mid / 1e6:.2f}",
+        "f15_mhz": f"{f_down / 1e6:.2f}",
+        "step_mhz": f"{min(step_up, step_down) / 1e6:.2f}",
+        "tank_mv": f"{tank_mv:.1f}",
+    }
+
+
+failed = False
+codes_walked = deck_codes()
+for band, centre in CENTRES_HZ.items():
+    if band not in codes_walked:
+        print(f"{band}: the deck printed no best code")
+        failed = True
+        continue
+
+    # A dead or unsettled tank still gives a plausible frequency, so the band prints nothing.
+    try:
+        figures = band_figures(band, centre, codes_walked[band])
+    except (DeadTank, ValueError) as error:
+        print(f"{band}: no figures, {error}")
+        failed = True
+        continue
+    for name, value in figures.items():
+        print(f"{band}_{name} = {value}")
 
 sys.exit(1 if failed else 0)

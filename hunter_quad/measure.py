@@ -136,6 +136,52 @@ def all_swing(time, signals, min_swing):
     return True
 
 
+def steady_amplitude(time, signals, min_amplitude, tolerance, min_periods=5):
+    """Least peak amplitude of the signals, each about its own midpoint, from a record in
+    which every whole period of every signal swings min_amplitude or more, and each
+    period's amplitude and length differ from the last one's by at most tolerance of the
+    larger. Raises ValueError otherwise, with the reason."""
+    if not signals:
+        raise ValueError("no signals")
+    if not np.isfinite(min_amplitude) or min_amplitude <= 0.0:
+        raise ValueError("min_amplitude must be positive")
+    if not np.isfinite(tolerance) or not 0.0 < tolerance < 1.0:
+        raise ValueError("tolerance must lie between 0 and 1")
+    time, signals = as_record(time, *signals, allow_flat=True)
+
+    least = np.inf
+    for index, signal in enumerate(signals):
+        name = f"signal {index + 1}"
+        if np.ptp(signal) < 2 * min_amplitude:
+            raise ValueError(f"{name} swings {np.ptp(signal) / 2:.4g} peak, "
+                             f"{min_amplitude:.4g} needed")
+        try:
+            crossings = _crossings(time, signal)
+        except ValueError as error:
+            raise ValueError(f"{name}: {error}") from None
+        if crossings.size < min_periods + 1:
+            raise ValueError(f"{name} has {crossings.size - 1} whole periods, "
+                             f"{min_periods} needed")
+
+        # each whole period on its own, between successive rising crossings
+        first = np.searchsorted(time, crossings[:-1])
+        last = np.searchsorted(time, crossings[1:], side="right")
+        amplitudes = np.array([np.ptp(signal[a:b]) / 2 for a, b in zip(first, last)])
+        periods = np.diff(crossings)
+
+        if amplitudes.min() < min_amplitude:
+            raise ValueError(f"{name} swings {amplitudes.min():.4g} peak in its weakest "
+                             f"period, {min_amplitude:.4g} needed")
+        for quantity, values in (("amplitude", amplitudes), ("period", periods)):
+            change = np.abs(np.diff(values)) / np.maximum(values[1:], values[:-1])
+            if change.max() > tolerance:
+                raise ValueError(f"{name} is not steady, its {quantity} changes by "
+                                 f"{100 * change.max():.3g}% from one period to the next, "
+                                 f"{100 * tolerance:.3g}% allowed")
+        least = min(least, float(amplitudes.min()))
+    return least
+
+
 def phase_lag(time, i_signal, q_signal):
     time, (i_signal, q_signal) = as_record(time, i_signal, q_signal)
     i_crossings = _crossings(time, i_signal)
