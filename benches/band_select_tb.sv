@@ -281,6 +281,8 @@ module band_select_tb;
   // START HELD THROUGH EN
   // Rising en to the next fall, in ref periods: the settling period, every count window,
   // the decision after the first one, and a fall after done, which starts a new search.
+  bit window_hit [0:4];  // en fell inside this count window
+
   function automatic int gap(input int index);
     case (index % 9)
       0: return 0;
@@ -310,6 +312,8 @@ module band_select_tb;
       low_ns = toggle % 3 == 0 ? 4.0 : toggle % 3 == 1 ? 55.0 : 730.0;
       repeat (gap(first + toggle)) @(posedge ref_clk);
       #(fall_ns);
+      if (dut.busy === 1'b1 && dut.phase === 4'd0 && dut.edges > 1 && dut.step < 5)
+        window_hit[dut.step] = 1'b1;
       en = 1'b0;
       #1;
       if (done !== 1'b0) fail($sformatf("%s: done high with en low", label));
@@ -445,6 +449,8 @@ module band_select_tb;
     // start held high through en toggles, and raised with en
     for (int first = 0; first < 9; first += 2)
       scattered(first % 3, first % 2, between(first % 3, first % 2, 3 + first, 0.4), first);
+    foreach (window_hit[window])
+      if (!window_hit[window]) fail($sformatf("en never fell inside count window %0d", window));
     with_enable(0, 0, between(0, 0, 9, 0.5), 200.0, 0.0);
     with_enable(1, 1, between(1, 1, 2, 0.6), 1000.0, 0.0);
     with_enable(2, 0, between(2, 0, 12, 0.3), 200.0, 100.0);

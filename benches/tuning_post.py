@@ -53,13 +53,15 @@ def deck_codes():
 
 
 def band_figures(band, centre, best):
-    # SEARCH RUNS
-    # the four trial codes set where the walk starts, so their tanks must hold as well
-    searched = sorted(RUN.glob(f"tuning_{band}_*_search.txt"))
+    # EVERY RUN OF THE BAND
+    # the deck's search and walk pick codes from these runs, so each tank must hold as well
+    runs = sorted(RUN.glob(f"tuning_{band}_*.txt"))
+    searched = [path for path in runs if path.stem.endswith("_search")]
     if len(searched) != 4:
         raise DeadTank(f"{len(searched)} search waveforms, 4 expected")
-    for path in searched:
-        steady(band, path.name.split("_")[2], "search")
+    for path in runs:
+        _, _, code, point = path.stem.split("_")
+        steady(band, code, point)
 
     # MARGIN AT THE DECK'S CODE
     f_up = frequency(band, best, "up")

@@ -216,6 +216,17 @@ def test_post_refuses_a_dead_search_run(tmp_path):
     assert not any(name.startswith("high_") for name in figures(result.stdout))
 
 
+def test_post_refuses_a_dead_walk_run(tmp_path):
+    # a code the walk left behind, whose waveform no figure uses
+    write_run(tmp_path)
+    time = np.arange(4e-9, 10e-9, STEP_S)
+    write_wrdata(tmp_path / "tuning_low_9_up.txt", time, side(time, 0.1), side(time, 0.1))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert not any(name.startswith("low_") for name in figures(result.stdout))
+    assert "high_margin_mhz" in figures(result.stdout)
+
+
 def test_post_refuses_a_missing_waveform(tmp_path):
     write_run(tmp_path, skip={"tuning_low_9_mid.txt"})
     result = run_post(tmp_path)
