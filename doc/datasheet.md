@@ -27,7 +27,7 @@ The band-select logic has its own ports.
 | rst_n | in | asserted asynchronously, released through a two-flop synchroniser |
 | en | in | the IP's enable, low restarts the search through the same synchroniser |
 | ref_clk | in | 25 MHz reference, sampled as data through a two-flop synchroniser |
-| start | in | a rising edge, or a high level when reset ends, begins a search |
+| start | in | search request, a level held high until done rises; a search begins whenever start is high after a reset, after en rises, or after start has been low |
 | target[10:0] | in | wanted div_clk count in 128 ref_clk periods (f_VCO times 3.2e-7) |
 | code[3:0] | out | bank code, to code0 to code3 |
 | done | out | the code is final, and the receiver may release vctrl |
@@ -94,11 +94,11 @@ The model runs low against the transistors at every corner. Its I/Q sigma, from 
 
 | Figure | Limit | Result | Source | Status |
 |---|---|---|---|---|
-| Failed checks of the self-checking bench around the model's tables | 0 | 0 of 257 cases | Icarus, RTL | met |
-| Outputs unknown after reset | 0 | 0 in 2113 samples | Icarus, RTL | met |
+| Failed checks of the self-checking bench around the model's tables | 0 | 0 of 988 cases (run B1, commit 78ce74f) | Icarus, RTL | met |
+| Outputs unknown after reset | 0 | 0 in 2113 samples (run B1) | Icarus, RTL | met |
 | Routing violations, stock sky130hd flow | 0 | 0 | OpenROAD | met |
-| Worst setup or hold slack, slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns min | 0.139 ns | OpenROAD | met |
-| Worst setup or hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns min | 0.106 ns | OpenROAD | met |
+| Worst setup or hold slack, slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns min | 0.146 ns (run F1, RTL of commit 78ce74f) | OpenROAD | met |
+| Worst setup or hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns min | 0.113 ns (run F1) | OpenROAD | met |
 
 ### Design rows of the project
 

@@ -140,6 +140,10 @@ The model's VCO tables were not yet in this tree, so every bench run below used 
 - **Code 0 never counted.** A fifth window that always counts code plus one has nothing to compare with when the search drops every bit, since code 0 itself was never counted. A copy of the logic built that way failed 9 of the 257 cases (targets around and above code 0's count, and the full-scale target) in a run of the bench of commit c2ada69. Where no bit is kept, the fifth window now counts code 0 and compares it with the count of code 1 from the last trial.
 - **An en toggle that the bench could not see.** The first en case, en low for 25 ref periods from 15 ns after a ref edge, passed a copy of the logic with en left out of its reset. div_clk and the ref_clk samples stop together, so a window that runs on across the gap is off only by where the gap falls within a ref period, a few counts at most. The bench's VCO also gave one late rising edge after en fell. The VCO now ends its high phase and stays low, and each en case drops en six times in one window, at phases against ref_clk that lengthen a window running across the gaps by about 17 ns a gap (trial windows) or shorten it by about 22 ns (fifth window). The target is placed so that such a window decides wrongly. The copy without en in its reset now fails all five en cases (bench of commit c2ada69).
 
+- **done pulsed between two searches.** With start first made a level, a start dropped and raised again inside a search let done rise for one div_clk cycle before the second search began. The bench sampled done only on ref_clk, missed the pulse and timed out. done now stays low while a renewed request is pending, and that case watches done on every div_clk edge (bench of commit 9ba0a7f).
+- **A decision check that a repeated count broke.** With the VCO at 0.97 of the ff_hot table, code 2 read 697 counts and then 698, and the first version of the decision check found no pair of counts that straddled the target. The check now keeps each code's least and greatest readings (bench of commit 78ce74f).
+- **Tuning figures from an unsettled tank.** With the new steadiness check, a window from 5 ns refused the tank at tt in range 0: codes 7 to 9 at vctrl 1.5 V still grew 2.04 to 2.12% from one period to the next. From 6 ns every waveform passes, with at most 0.94% change in amplitude at tt and 0.58% at ss_cold (tuning bench at tt and ss_cold, commit fe225a7).
+
 ## Model
 
 - **Pair capacitance bends with the amplitude.** The first cut fitted the pair's capacitance and fundamental current at two drive amplitudes and interpolated linearly between them. It put 0.797 pF per side on the pair at range 1, code 8, and the model ran 0.57% below the transistors there (signoff sim of the model bench at tt, first cut on commit 0cc5e9d). Hand runs of a driven core deck like the bench's, at code 8, showed why: the pair's large-signal capacitance is least near 0.44 V per side and rises on both sides (0.789, 0.763, 0.796 and 0.864 pF at 0.34, 0.44, 0.54 and 0.64 V at tt). The bench now drives the pair at four amplitudes, from 0.28 to 0.52 V at the source, and the model interpolates piecewise between them. The error at the centre code is then 0.34% in range 1 and 0.18% in range 0 at tt, and no more than that at ss_cold and ff_hot (make table, commit 6f42428).
