@@ -121,3 +121,38 @@ The plan was amended after the first circuit: the tail follows the bank code, en
      - minor
      - en restarts the search through the same synchroniser as rst_n.
      - The ``band_select`` bench drops en, and in other cases rst_n, six times within each of the five windows of a search, at phases against ref_clk that would make a window running across the gaps decide wrongly. A copy of the logic with en left out of its reset failed all five en cases.
+
+Cases from the review of the built design
+-----------------------------------------
+
+A review of the landed design, with the leaves drawn, gave nine cases (R4.1 to R4.9) and a review of the amended plan five more (R5.1 to R5.5). The rows below say what covers each so far. Those not yet covered stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R4.5
+     - A start pulse together with an en toggle left done low for 700 reference periods, because div_clk stops while en is low and the edge was lost.
+     - moderate
+     - start is a level held until done. A search begins whenever start is high after a reset, after en rises, or after start has been low.
+     - The ``band_select`` bench: start held through nine en drops at spread times in five variants, en falling inside each of the five count windows, start raised with en and before it, and start dropped and raised after done and inside a search.
+   * - R4.6
+     - The bench's one-count rule passed because of where its targets sat; a table scaled by 0.97 with targets at 0.35 to 0.65 of a step failed it.
+     - minor
+     - Every window's count is checked against the exact window length within one count, and the decision against the counts the logic measured.
+     - The ``band_select`` bench, with targets at 0.35, 0.45, 0.55 and 0.65 of every step and a VCO at 0.97 and 1.03 of its table.
+   * - R4.7
+     - With equal slopes, a near-zero latch offset and no bank, range or divider loss, a model with swapped slopes or dropped losses passed every test.
+     - minor
+     - Unequal slopes, a nonzero latch offset and nonzero losses, with answers worked by hand.
+     - ``tests/test_model.py``. Copies of the model with the slopes swapped, or the bank, range or divider loss dropped, each fail two to six of its cases.
+   * - R4.9
+     - A tank with its tail off rings down at its passive resonance, which reads as a plausible frequency.
+     - minor
+     - The tuning post step prints a figure only from waveforms that swing 300 mV per side with amplitude and period within 2% from one period to the next.
+     - ``measure.steady_amplitude`` and ``tests/test_tuning.py`` (steady, ring-down, small, garbled and missing cases), and the tuning bench, which applies it to every waveform it writes.
