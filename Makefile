@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim check venv test layout signoff table crossings mismatch plots clean
+.PHONY: sim check venv test layout signoff table crossings mismatch rc plots clean
 
 # both ranges side by side, each in its own folder
 sim: venv layout
@@ -62,6 +62,13 @@ crossings: venv layout
 # 200 mismatch samples of the iq bench at both input frequencies
 mismatch: venv layout
 	signoff sim signoff/hunter_quad.toml iq --corner tt --samples 200 --out build/mismatch
+
+# the tank and clock cells with Magic's resistance extraction beside capacitance only, each case
+# of hunter_quad/rc.py with a time bound; fails on a missed row or an amplitude more than 10% down
+RC_JOBS ?= 4
+
+rc: venv layout
+	$(VENV)/bin/python -m hunter_quad.rc --out build/rc --jobs $(RC_JOBS) $(RC_CASES)
 
 # the datasheet's plots into doc/plots; name each run, for example
 # make plots TOP_RUN="CI run R4, commit abc1234" MODEL_RUN=... MISMATCH_RUN=... LAYOUT_RUN=...

@@ -73,7 +73,7 @@ def resistance(resistors, port, nodes):
     each.update({port: 0.0} if port in nodes else {})
 
     # all targets tied: short them into one node and solve for a unit current into it
-    if not targets:
+    if not targets or port in nodes:
         return each, 0.0
     tied = [index[node] for node in targets]
     keep = [i for i in range(size) if i not in set(tied)]
