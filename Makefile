@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim check venv test layout signoff table crossings mismatch rc plots clean
+.PHONY: sim check venv test layout signoff table crossings mismatch rc rc-split plots clean
 
 # both ranges side by side, each in its own folder
 sim: venv layout
@@ -69,6 +69,14 @@ RC_JOBS ?= 4
 
 rc: venv layout
 	$(VENV)/bin/python -m hunter_quad.rc --out build/rc --jobs $(RC_JOBS) $(RC_CASES)
+
+# the stress case at ss_cold, range 0, code 14, vctrl 0.3 V with resistance on one cell at a time
+RC_SPLIT := hq_vco_core hq_varactor hq_capbank hq_rangebank hq_coupler hq_latch hq_buffer
+
+rc-split: venv layout
+	@status=0; for cell in $(RC_SPLIT); do \
+	  $(VENV)/bin/python -m hunter_quad.rc --out build/rc --jobs 1 --alone $$cell stress_split || status=1; \
+	done; exit $$status
 
 # the datasheet's plots into doc/plots; name each run, for example
 # make plots TOP_RUN="CI run R4, commit abc1234" MODEL_RUN=... MISMATCH_RUN=... LAYOUT_RUN=...

@@ -22,6 +22,7 @@ class Case:
     at: list = field(default_factory=list)
     rows: list = None        # rows judged; None for every row that the run prints
     minutes: int = 30
+    default: bool = True     # run when no case is named
 
 
 CASES = [
@@ -33,6 +34,9 @@ CASES = [
     # the divider's other rows are set at the 0.3 V drive, so only the ratio rows are judged here
     Case("divider", "hunter_quad", "divider", "ss_cold,ff_hot", ["fin=2.1e9,2.5e9,2.9e9", "drive=0.225"],
          rows=["divider_margin", "divider_range"], minutes=30),
+    # where the loss sits: make rc-split runs it with resistance on one cell at a time
+    Case("stress_split", "hunter_quad", "stress", "ss_cold", ["range=0", "code=14", "vc=0.3"], minutes=30,
+         default=False),
 ]
 
 
@@ -62,16 +66,16 @@ def with_resistance(text, cells, minutes):
     return "".join(out), found
 
 
-def write_configs(root, folder, case):
+def write_configs(root, folder, case, alone=None):
     """Capacitance-only and resistance copies of a case's configuration, with the same time bound."""
     source = root / "signoff" / f"{case.config}.toml"
     text = source.read_text()
     library = re.search(r'(?m)^cells\s*=\s*\[([^\]]*)\]', text)
     listed = set(re.findall(r'"([^"]+)"', library.group(1))) if library else set()
     entries = set(re.findall(r'(?m)^\[\[cell\]\]\s*\nname\s*=\s*"([^"]+)"', text))
-    cells = [cell for cell in RC_CELLS if cell in listed | entries]
+    cells = [cell for cell in RC_CELLS if cell in listed | entries and alone in (None, cell)]
     if not cells:
-        raise ValueError(f"{source} lists none of {RC_CELLS}")
+        raise ValueError(f"{source} lists none of {[alone] if alone else RC_CELLS}")
     # a leaf configuration lists its cell under [library] alone, so it gets an entry of its own
     text += "".join(f'\n[[cell]]\nname = "{cell}"\n' for cell in cells if cell not in entries)
     plain, _ = with_resistance(text, [], case.minutes)
@@ -149,16 +153,16 @@ def compare(case, plain_text, resistive_text):
     return lines, failures
 
 
-def run_case(root, folder, case, jobs):
-    paths, cells = write_configs(root, folder / case.name, case)
+def run_case(root, folder, case, jobs, alone=None):
+    paths, cells = write_configs(root, folder, case, alone)
     outputs = {}
     for kind in ("c", "rc"):
         command = ["signoff", "sim", str(paths[kind]), case.bench, "--corner", case.corners, "--samples", "0",
-                   "-j", str(jobs), "--out", str(folder / case.name / kind)]
+                   "-j", str(jobs), "--out", str(folder / kind)]
         for item in case.at:
             command += ["--at", item]
         result = subprocess.run(command, cwd=root, capture_output=True, text=True)
-        log = folder / case.name / f"{kind}.log"
+        log = folder / f"{kind}.log"
         log.write_text(result.stdout + result.stderr)
         # exit 1 is a missed row, which compare() reports; anything else is a run that failed
         if result.returncode not in (0, 1) or (result.returncode == 1 and "\nrow " not in result.stdout):
@@ -171,10 +175,11 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Benches with and without resistance extraction, side by side")
     parser.add_argument("--out", default="build/rc")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--alone", metavar="CELL", help="resistance on this cell only")
     parser.add_argument("cases", nargs="*", help="case names; every case when none is given")
     args = parser.parse_args(argv)
     root = Path(__file__).resolve().parent.parent
-    chosen = [case for case in CASES if not args.cases or case.name in args.cases]
+    chosen = [case for case in CASES if case.name in args.cases or (not args.cases and case.default)]
     unknown = set(args.cases) - {case.name for case in CASES}
     if unknown:
         parser.error(f"unknown cases {sorted(unknown)}")
@@ -183,7 +188,8 @@ def main(argv):
     print(f"{'case':13s} {'where':40s} {'figure':22s} {'c only':>12s} {'with rc':>12s}")
     for case in chosen:
         try:
-            cells, (lines, missed) = run_case(root, folder, case, args.jobs)
+            place = folder / case.name / (args.alone or "")
+            cells, (lines, missed) = run_case(root, place, case, args.jobs, args.alone)
         except (RuntimeError, ValueError) as error:
             failures.append(str(error))
             print(f"{case.name}: cannot run: {error}", flush=True)
