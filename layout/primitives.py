@@ -124,6 +124,22 @@ def stack(cell, x0, y0, x1, y1, bottom, top):
     return (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
 
 
+def stitch(cell, x0, y0, x1, y1, bottom, top, piece=1.0, gap=0.6):
+    """stack over a long horizontal rectangle, with its cuts in short islands along it.
+
+    Magic's resistance extraction joins the layers of one contact area at a single
+    node, so one long via array would feed its whole length from the middle."""
+    left, right = sorted((x0, x1))
+    pieces = max(1, int((right - left + gap) // (piece + gap)))
+    size = snap((right - left - (pieces - 1) * gap) / pieces)
+    for index in range(pieces):
+        start = snap(left + index * (size + gap))
+        stack(cell, start, y0, min(right, start + size), y1, bottom, top)
+    for layer in METALS[METALS.index(bottom):METALS.index(top) + 1]:
+        box(cell, layer, left, y0, right, y1)
+    return (left, min(y0, y1), right, max(y0, y1))
+
+
 def via(cell, x, y, bottom, top, columns=1, rows=1):
     """Smallest via stack with an array of cuts, centred on a point."""
     x, y = snap(x), snap(y)
@@ -169,6 +185,7 @@ class Mos:
     def __init__(self):
         self.buses = {}      # net: met2 rectangle above the diffusion
         self.gate = None     # met1 rectangle under the diffusion
+        self.upper = None    # met1 gate bar above the diffusion, when contacted at both ends
         self.gates = {}      # net: met1 gate bar, or the strap of a split net
         self.body = None     # met1 rectangle over the tap row
         self.strips = []     # (x centre, net) of every diffusion strip
@@ -181,7 +198,7 @@ def alternate(source, drain, fingers):
 
 
 def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=None, well=True,
-        top_tap=None, labels=False, gates=None):
+        top_tap=None, labels=False, gates=None, upper=False, upper_bar=0.8, contact_rows=1):
     """Multi-finger nfet_01v8 or pfet_01v8 with its diffusion's lower left corner at (x, y).
 
     nets names every source or drain strip from left to right, so the device has
@@ -198,9 +215,17 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
     gates, when given, names the gate net of every finger for an interdigitated
     pair. Each run of fingers on one net gets its own bar, listed in .gates, and
     a net split into several runs is joined by a met1 strap between the gate bars
-    and the body bar. Only one net may be split, and every run needs two fingers."""
+    and the body bar. Only one net may be split, and every run needs two fingers.
+
+    With upper, the gates are contacted at both ends: a second poly bar above the
+    diffusion gets its own contacts and a met1 bar upper_bar tall, returned as
+    .upper, which the caller ties to the gate net past the row's ends. The strips
+    then climb over it in met2 to buses on met3, and both bars may hold several
+    rows of contacts."""
     if kind not in ("nfet", "pfet"):
         raise ValueError(kind)
+    if upper and (gates or top_tap or w / (len(nets) - 1) > 13.5):
+        raise ValueError("gates contacted at both ends need short fingers on one gate net")
     fingers = len(nets) - 1
     width = snap(w / fingers)
     if abs(width * fingers - w) > 1e-6 or width < 0.42:
@@ -229,6 +254,11 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
     if top_tap is None:
         top_tap = width > 13.5
     level = y + width + (1.21 if top_tap else 0.4)
+    upper_bottom = y + width + BAR_GAP + 0.08
+    rows = contact_rows if upper else 1
+    extra = 0.34 * (rows - 1)
+    if upper:
+        level = upper_bottom - 0.03 + max(upper_bar, 0.23 + extra) + 0.3
     strip_li = []
     for net in order:
         bus_y[net] = (level, level + bus)
@@ -243,17 +273,25 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
             left + 0.23, max(licon_y + licon_rows * 0.34 - 0.09, mcon_y + mcon_rows * 0.36 - 0.19)))
         for j in range(mcon_rows):
             box(cell, "mcon", left + 0.06, mcon_y + j * 0.36, left + 0.23, mcon_y + j * 0.36 + 0.17)
+        if upper:
+            strap = box(cell, "met1", middle - 0.13, mcon_y - 0.06, middle + 0.13, mcon_y + mcon_rows * 0.36 - 0.13)
+            cuts(cell, "via1", middle - 0.075, strap[1] + 0.085, middle + 0.075, strap[3] - 0.085)
+            # the strap overshoots its bus so that a mirrored row's cuts land on the same places
+            box(cell, "met2", middle - 0.14, strap[1], middle + 0.14, bus_y[net][1] + 0.01)
+            cuts(cell, "via2", middle - 0.1, bus_y[net][0] + 0.075, middle + 0.1, bus_y[net][1] - 0.075)
+            continue
         strap_top = bus_y[net][1]
         box(cell, "met1", middle - 0.13, mcon_y - 0.06, middle + 0.13, strap_top)
         cuts(cell, "via1", middle - 0.075, bus_y[net][0] + 0.085, middle + 0.075, bus_y[net][1] - 0.085)
     for net, (bottom, top) in bus_y.items():
-        device.buses[net] = box(cell, "met2", x - 0.1, bottom, right + 0.1, top)
+        device.buses[net] = box(cell, "met3" if upper else "met2", x - 0.1, bottom, right + 0.1, top)
 
     # GATES
-    bar_bottom = y - BAR_GAP - GATE_BAR
+    bar_bottom = y - BAR_GAP - GATE_BAR - extra
     gate_lefts = [x + SD + i * pitch for i in range(len(roles))]
     for left, role in zip(gate_lefts, roles):
-        box(cell, "poly", left, bar_bottom, left + l, y + width + 0.13)
+        finger_top = upper_bottom - 0.08 + GATE_BAR + extra if upper and role == "gate" else y + width + 0.13
+        box(cell, "poly", left, bar_bottom, left + l, finger_top)
     main = [left for left, role in zip(gate_lefts, roles) if role == "gate"]
     runs = []
     for left, net in zip(main, gates or [gate] * fingers):
@@ -272,15 +310,37 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
         if contacts == 0:
             raise ValueError(f"gate run of {net} has no room for a contact")
         start = snap(bar[0] + (bar[2] - bar[0] - (contacts * 0.34 - 0.17)) / 2)
-        for j in range(contacts):
-            box(cell, "licon", start + j * 0.34, contact_bottom, start + j * 0.34 + 0.17, contact_bottom + 0.17)
-        li_bar = box(cell, "li", start - 0.08, contact_bottom, start + contacts * 0.34 - 0.17 + 0.08,
-                     contact_bottom + 0.17)
-        cuts(cell, "mcon", li_bar[0], li_bar[1], li_bar[2], li_bar[3])
+        sites = [start + j * 0.34 for j in range(contacts)]
+        if upper:
+            # one contact column a finger: Magic merges a continuous row into one contact, and the
+            # bar's poly then spreads the gate current from the row's middle
+            sites = [snap(left + l / 2 - 0.085) for left in main if first <= left <= last]
+        for site in sites:
+            for row in range(rows):
+                bottom = contact_bottom + row * 0.34
+                box(cell, "licon", site, bottom, site + 0.17, bottom + 0.17)
+        li_bar = box(cell, "li", sites[0] - 0.08, contact_bottom, sites[-1] + 0.17 + 0.08, contact_bottom + 0.17 + extra)
+        if upper:
+            for site in sites:
+                cuts(cell, "mcon", site, li_bar[1], site + 0.17, li_bar[3])
+        else:
+            cuts(cell, "mcon", li_bar[0], li_bar[1], li_bar[2], li_bar[3])
         bars.append((net, box(cell, "met1", li_bar[0] - 0.06, contact_bottom - 0.03, li_bar[2] + 0.06,
-                              contact_bottom + 0.2)))
-        npc_left = start - 0.1 if npc_left is None else npc_left
-        npc_right = start + contacts * 0.34 - 0.17 + 0.1
+                              contact_bottom + 0.2 + extra)))
+        npc_left = sites[0] - 0.1 if npc_left is None else npc_left
+        npc_right = sites[-1] + 0.27
+        if upper:
+            box(cell, "poly", bar[0], y + width + BAR_GAP, bar[2], y + width + BAR_GAP + GATE_BAR + extra)
+            for site in sites:
+                for row in range(rows):
+                    bottom = upper_bottom + row * 0.34
+                    box(cell, "licon", site, bottom, site + 0.17, bottom + 0.17)
+            li_upper = box(cell, "li", li_bar[0], upper_bottom, li_bar[2], upper_bottom + 0.17 + extra)
+            for site in sites:
+                cuts(cell, "mcon", site, li_upper[1], site + 0.17, li_upper[3])
+            device.upper = box(cell, "met1", li_upper[0] - 0.06, upper_bottom - 0.03, li_upper[2] + 0.06,
+                               upper_bottom - 0.03 + max(upper_bar, 0.23 + extra))
+            box(cell, "npc", sites[0] - 0.1, upper_bottom - 0.1, npc_right, upper_bottom + 0.27 + extra)
     device.gate = bars[0][1]
     split = [net for net in dict.fromkeys(net for net, _ in bars) if [n for n, _ in bars].count(net) > 1]
     if len(split) > 1:
@@ -325,7 +385,7 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
         box(cell, "li", outer[0], contact_bottom, outer[2], outer[1] + 0.1)
         npc_left = min(npc_left, pad_x - 0.1)
         npc_right = max(npc_right, pad_x + 0.27)
-    box(cell, "npc", npc_left, contact_bottom - 0.1, npc_right, contact_bottom + 0.27)
+    box(cell, "npc", npc_left, contact_bottom - 0.1, npc_right, contact_bottom + 0.27 + extra)
 
     # UPPER TAPS
     upper = y + width
@@ -352,6 +412,79 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
             label(cell, "met1", *center(rect), net)
         label(cell, "met1", *center(device.body), body)
     return device
+
+
+# ROWS GATED FROM BOTH ENDS
+
+def gated_row(cell, groups, fingers, finger_w, nets, gate, body, order, bus, sheet, column=1.5, gap=0.25,
+              upper_bar=1.6, contact_rows=2):
+    """A row of equal pFET groups at y = 0 about x = 0, gates contacted at both ends, for a mirrored pair of rows.
+
+    Every group has fingers fingers of finger_w with a dummy at each end, strips on
+    nets, and met3 buses in order above. A column in each gap and at both ends of
+    the row joins the upper gate bars to the lower ones, which are stacked to met3
+    along the whole row, and a met3 and met4 sheet sheet tall below the body taps
+    carries the gate net. Returns the groups, the rails across the row, the body
+    bar, the sheet and the row's extent."""
+    strips = fingers + 3
+    span = strips * SD + (strips - 1) * 0.15
+    pitch = span + 2 * gap + column
+    first = -(groups * span + (groups - 1) * (2 * gap + column)) / 2
+    devices = []
+    for index in range(groups):
+        devices.append(mos(cell, snap(first + index * pitch), 0.0, "pfet", fingers * finger_w, 0.15, nets, gate,
+                           body, dummy=True, bus=bus, order=order, well=False, upper=True, contact_rows=contact_rows,
+                           upper_bar=upper_bar))
+    columns = [snap(first - gap - column)] + [snap(first + index * pitch + span + gap) for index in range(groups)]
+    left, right = columns[0], columns[-1] + column
+    upper, lower = devices[0].upper, devices[0].gate
+
+    # GATE BARS
+    # the lower bars stacked to met3 along the row, and a column at each end of every upper bar
+    sheet_top = -0.12
+    stitch(cell, left, lower[1], right, sheet_top, "met1", "met3")
+    for x in columns:
+        stack(cell, x, sheet_top + 0.12, x + column, upper[3], "met1", "met3")
+        for layer in ("met1", "met2", "met3"):
+            box(cell, layer, x, lower[1], x + column, upper[3])
+    for index, device in enumerate(devices):
+        box(cell, "met1", columns[index], device.upper[1], columns[index + 1] + column, device.upper[3])
+
+    # GATE SHEET
+    bar = devices[0].body
+    sheet_bottom = bar[1] - 0.3 - sheet
+    stitch(cell, left, sheet_bottom, right, bar[1] - 0.3, "met3", "met4")
+    box(cell, "met3", left, sheet_bottom, right, sheet_top)
+    box(cell, "met4", left, sheet_bottom, right, sheet_top)
+
+    # RAILS AND BODY
+    rails = {}
+    for net in order:
+        own = devices[0].buses[net]
+        rails[net] = box(cell, "met3", left, own[1], right, own[3])
+    body_bar = box(cell, "met1", devices[0].body[0], bar[1], devices[-1].body[2], bar[3])
+    top = max(rect[3] for rect in rails.values())
+    return {"groups": devices, "rails": rails, "body": body_bar, "sheet": (left, sheet_bottom, right, sheet_top),
+            "extent": (left, sheet_bottom, right, top), "columns": columns}
+
+
+# MIRRORED ROWS
+
+def flip(rect, axis):
+    """A rectangle mirrored about the line y = axis."""
+    return (rect[0], snap(2 * axis - rect[3]), rect[2], snap(2 * axis - rect[1]))
+
+
+def mirrored(cell, axis, draw):
+    """Runs draw on a scratch cell and copies its shapes into cell mirrored about y = axis.
+
+    draw's result is returned as it is, so rectangles in it still need flip."""
+    scratch = LAYOUT.create_cell("mirror_scratch")
+    result = draw(scratch)
+    instance = cell.insert(db.CellInstArray(scratch.cell_index(), db.Trans(0, True, 0, nm(2 * axis))))
+    instance.flatten()
+    LAYOUT.delete_cell(scratch.cell_index())
+    return result
 
 
 # MIM CAPACITOR
