@@ -5,52 +5,57 @@ from primitives import *
 
 def draw(cell):
     # PAIR
-    # A B | B A about x = 0, where A is xmp1 (drain tank_p, gate tank_n) and B is xmp2
-    fingers, finger_w, gap = 16, 15.0, 1.5
-    strips = fingers + 3
-    span = strips * SD + (strips - 1) * 0.15
-    places = [(-gap / 2 - 2 * span - gap, "tank_p", "tank_n"), (-gap / 2 - span, "tank_n", "tank_p"),
-              (gap / 2, "tank_n", "tank_p"), (gap / 2 + span + gap, "tank_p", "tank_n")]
-    pair = []
-    for x, drain, gate in places:
-        device = mos(cell, x, 0.0, "pfet", fingers * finger_w, 0.15, alternate("cs", drain, fingers),
-                     gate, "cs", dummy=True, bus=1.5, order=["cs", "tank_p", "tank_n"], well=False)
-        pair.append((drain, gate, device))
-    first, last = pair[0][2], pair[-1][2]
-    rails = {}
-    for net in ("tank_p", "tank_n", "cs"):
-        rail = first.buses[net]
-        rails[net] = box(cell, "met2", rail[0], rail[1], last.buses[net][2], rail[3])
-    for (_, _, device), (_, _, following) in zip(pair, pair[1:]):
-        box(cell, "met1", device.body[2], device.body[1], following.body[0], device.body[3])
-    box(cell, "nwell", first.extent[0] - 0.2, first.extent[1] - 0.18, last.extent[2] + 0.2, first.extent[3] + 0.18)
+    # xmp1's row below the rails and xmp2's mirrored above, each gated from both ends through its own
+    # sheet, and every strip's straps meet those of the strip above or below on one rail
+    fingers, groups, finger_w = 40, 4, 3.0
+
+    def row(target, drain, gate, order):
+        return gated_row(target, groups, fingers, finger_w, alternate("cs", drain, fingers), gate, "cs", order,
+                         1.2, 4.0, contact_rows=3)
+
+    lower = row(cell, "tank_p", "tank_n", ["tank_p", "cs", "tank_n"])
+    rails = lower["rails"]
+    axis = snap((rails["tank_p"][1] + rails["tank_n"][3]) / 2)
+    upper = mirrored(cell, axis, lambda scratch: row(scratch, "tank_n", "tank_p", ["tank_n", "cs", "tank_p"]))
+    upper = {name: flip(upper[name], axis) for name in ("body", "sheet", "extent")}
+    left, right = lower["extent"][0], lower["extent"][2]
+    label(cell, "met4", 0.0, center(lower["sheet"])[1], "tank_n")
+    label(cell, "met4", 0.0, center(upper["sheet"])[1], "tank_p")
+    label(cell, "met3", 0.0, axis, "cs")
 
     # CROSS-COUPLING
-    # Each gate bar is widened and stacked up to met3, and one met3 riser at the group's outer
-    # edge lands on the opposite rail. Risers rather than sheets keep the tank off the
-    # interleaved source straps below; the two inner groups share one riser on the axis.
-    bars = []
-    for drain, gate, device in pair:
-        bars.append(stack(cell, device.gate[0], -0.70, device.gate[2], -0.05, "met1", "met3"))
-    risers = [("tank_n", bars[0][0], bars[0][0] + 1.0), ("tank_p", bars[1][2] - 0.6, bars[2][0] + 0.6),
-              ("tank_n", bars[3][2] - 1.0, bars[3][2])]
-    # risers stop 0.1 short of their rail's top, 0.4 from the wide cs sheet above
-    for gate, x0, x1 in risers:
-        rail = rails[gate]
-        box(cell, "met3", x0, -0.70, x1, rail[3] - 0.1)
-        cuts(cell, "via2", x0 + 0.085, rail[1] + 0.085, x1 - 0.085, rail[3] - 0.185)
-    label(cell, "met2", 0.0, center(rails["tank_p"])[1], "tank_p")
-    label(cell, "met2", 0.0, center(rails["tank_n"])[1], "tank_n")
-    label(cell, "met2", 0.0, center(rails["cs"])[1], "cs")
+    # Met4 straps join each gate sheet to the other row's drain rail. The tank_p straps are the
+    # tank_n straps turned about the cell's centre, as the two devices are.
+    count, width = 8, 2.0
+    pitch = (right - left) / count
+    for index in range(count):
+        x = snap(left + (index + 0.25) * pitch)
+        box(cell, "met4", x - width / 2, lower["sheet"][1], x + width / 2, rails["tank_n"][3])
+        stitch(cell, x - width / 2, rails["tank_n"][1], x + width / 2, rails["tank_n"][3], "met3", "met4")
+        box(cell, "met4", -x - width / 2, rails["tank_p"][1], -x + width / 2, upper["sheet"][3])
+        stitch(cell, -x - width / 2, rails["tank_p"][1], -x + width / 2, rails["tank_p"][3], "met3", "met4")
 
     # PAIR BODY TO CS
-    # the pair's well sits on its common source, tied at both ends of the row
-    end_tie(cell, first.body, first.extent[0] - 0.8, rails["cs"])
-    end_tie(cell, last.body, last.extent[2] + 0.8, rails["cs"])
+    # The well sits on the common source. Both body bars and the cs rail meet in a met1 to met3
+    # column past each end of the rows, which climbs on to the tail.
+    body_low, body_high = lower["body"], upper["body"]
+    ends = []
+    for side in (-1, 1):
+        edge = left - 0.5 if side < 0 else right + 0.5
+        x0, x1 = sorted((edge, edge + side * 2.0))
+        stack(cell, x0, body_low[1], x1, body_high[3], "met1", "met3")
+        box(cell, "met1", min(x0, body_low[0]), body_low[1], max(x1, body_low[2]), body_low[3])
+        box(cell, "met1", min(x0, body_high[0]), body_high[1], max(x1, body_high[2]), body_high[3])
+        box(cell, "met3", min(x0, left), rails["cs"][1], max(x1, right), rails["cs"][3])
+        ends.append((x0, x1))
+    tap_low = lower["groups"][0].extent[1]
+    tap_high = snap(2 * axis - tap_low)
+    box(cell, "nwell", left, tap_low - 0.18, right, tap_high + 0.18)
 
     # TAIL
     # two mirrored halves of 60 fingers above the pair
-    tail_y = rails["tank_n"][3] + 1.7
+    gap = 1.5
+    tail_y = upper["sheet"][3] + 2.0
     tail_fingers = 60
     strips = tail_fingers + 3
     span = strips * SD + (strips - 1) * 0.25
@@ -58,36 +63,32 @@ def draw(cell):
     for x in (-gap / 2 - span, gap / 2):
         tail.append(mos(cell, x, tail_y, "pfet", tail_fingers * 10.0, 0.25, alternate("vdd", "cs", tail_fingers),
                         "pbias", "vdd", dummy=True, bus=1.5, order=["cs", "vdd"], well=False))
-    left, right = tail
-    tail_cs = box(cell, "met2", left.buses["cs"][0], left.buses["cs"][1], right.buses["cs"][2], left.buses["cs"][3])
-    vdd = box(cell, "met2", left.buses["vdd"][0], left.buses["vdd"][1], right.buses["vdd"][2], left.buses["vdd"][3])
-    gate = box(cell, "met1", left.gate[0], left.gate[1], right.gate[2], left.gate[3])
-    box(cell, "met1", left.body[2], left.body[1], right.body[0], left.body[3])
-    end_tie(cell, left.body, left.extent[0] - 0.8, vdd)
-    end_tie(cell, right.body, right.extent[2] + 0.8, vdd)
-    box(cell, "nwell", left.extent[0] - 0.2, left.extent[1] - 0.18, right.extent[2] + 0.2, left.extent[3] + 0.18)
+    left_tail, right_tail = tail
+    tail_cs = box(cell, "met2", left_tail.buses["cs"][0], left_tail.buses["cs"][1], right_tail.buses["cs"][2],
+                  left_tail.buses["cs"][3])
+    vdd = box(cell, "met2", left_tail.buses["vdd"][0], left_tail.buses["vdd"][1], right_tail.buses["vdd"][2],
+              left_tail.buses["vdd"][3])
+    gate = box(cell, "met1", left_tail.gate[0], left_tail.gate[1], right_tail.gate[2], left_tail.gate[3])
+    box(cell, "met1", left_tail.body[2], left_tail.body[1], right_tail.body[0], left_tail.body[3])
+    end_tie(cell, left_tail.body, left_tail.extent[0] - 0.8, vdd)
+    end_tie(cell, right_tail.body, right_tail.extent[2] + 0.8, vdd)
+    box(cell, "nwell", left_tail.extent[0] - 0.2, left_tail.extent[1] - 0.18, right_tail.extent[2] + 0.2,
+        left_tail.extent[3] + 0.18)
     label(cell, "met2", 0.0, center(vdd)[1], "vdd")
     label(cell, "met1", 0.0, center(gate)[1], "pbias")
 
     # TAIL TO CS
-    # The cs rail, nearest the pair so that both drains' straps run beside cs straps for the same
-    # length, leaves past both ends of the tank rails. Two met3 straps climb from there to a
-    # sheet over the tail, which lands on the tail's cs bus.
-    rail = rails["cs"]
-    sheet_bottom = rails["tank_n"][3] + 0.5
-    ends = []
-    for side, edge in ((-1, first.extent[0] - 2.0), (1, last.extent[2] + 2.0)):
-        x0, x1 = sorted((edge, edge + side * 2.0))
-        box(cell, "met2", min(x0, rail[0]), rail[1], max(x1, rail[2]), rail[3])
-        box(cell, "met3", x0, rail[1], x1, sheet_bottom)
-        cuts(cell, "via2", x0 + 0.085, rail[1] + 0.085, x1 - 0.085, rail[3] - 0.085)
-        ends.append((x0, x1))
+    # the end columns climb past the tank_p sheet to a met3 sheet over the tail, which lands on its cs bus
+    sheet_bottom = upper["sheet"][3] + 0.5
     x0, x1 = ends[0][0], ends[1][1]
+    for low, high in ends:
+        box(cell, "met3", low, body_high[3], high, sheet_bottom)
     box(cell, "met3", x0, sheet_bottom, x1, tail_cs[3])
-    cuts(cell, "via2", max(x0, tail_cs[0]) + 0.085, tail_cs[1] + 0.085, min(x1, tail_cs[2]) - 0.085, tail_cs[3] - 0.085)
+    cuts(cell, "via2", max(x0, tail_cs[0]) + 0.085, tail_cs[1] + 0.085, min(x1, tail_cs[2]) - 0.085,
+         tail_cs[3] - 0.085)
 
     # SUBSTRATE
-    tap_row(cell, first.extent[0] - 1.2, last.extent[2] + 1.2, first.extent[1] - 2.0, "vss")
+    tap_row(cell, ends[0][0], ends[1][1], tap_low - 2.0, "vss")
 
 
 if __name__ == "__main__":
