@@ -1,5 +1,6 @@
 import sys
 
+import hq_latch
 from primitives import *
 
 
@@ -10,7 +11,8 @@ def draw(cell):
     tail = mos(cell, -span / 2, 0.0, "nfet", 64, 0.5, alternate("vss", "tail", fingers), "nbias", "vss",
                dummy=True, bus=0.32, order=["tail", "vss"])
     pair_y = snap(max(bus[3] for bus in tail.buses.values()) + 1.5)
-    pair = pair_row(cell, pair_y, 6.0, "tail", "in_p", "in_n", "out_n", "out_p", l=0.3)
+    # fingers of 3 um keep every input gate pole above 29 GHz
+    pair = hq_latch.pair(cell, pair_y, 8, 3.0, "tail", "in_p", "in_n", "out_n", "out_p", l=0.3)
     edge = pair.extent[0]
 
     # BIAS INPUT
@@ -38,8 +40,12 @@ def draw(cell):
 
     # GROUND
     # the spine is as wide as its via pads, and met2 joins the source bus to the pair's taps,
-    # since the thin buses leave those pads closer than the spacing rules allow
+    # since the thin buses leave those pads closer than the spacing rules allow. It stands
+    # outside the pair's split gate strap, so the tail's taps and bus reach out to it.
     x = -edge - 0.3
+    box(cell, "met1", tail.body[2] - 0.1, tail.body[1], x + 0.245, tail.body[3])
+    bus = tail.buses["vss"]
+    box(cell, "met2", bus[2] - 0.1, bus[1], x, bus[3])
     for rect in (tail.body, pair.body):
         via(cell, x, center(rect)[1], "met1", "met3")
     via(cell, x, center(tail.buses["vss"])[1], "met2", "met3")
