@@ -30,8 +30,7 @@ ikick 0 i_p pulse(0 20u 12n 50p 50p 100p 1)
 
 * CLOCK PATH AND GATE LOAD
 xbias vdd 0 en range vdd vdd vdd vdd ibias pbias nbias vclk hq_bias
-xcoupler 0 vclk tank_p tank_n clk_p clk_n hq_coupler
-xdivider vdd 0 clk_p clk_n i_p i_n q_p q_n hq_divider
+xdivider vdd 0 vclk tank_p tank_n i_p i_n q_p q_n hq_divider
 
 * NEXT STAGE
 xout0 vdd 0 nbias i_p i_n out0_p out0_n hq_buffer
@@ -47,7 +46,7 @@ cl180n out180_n 0 40f
 cl270p out270_p 0 40f
 cl270n out270_n 0 40f
 
-.save v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(i_p) v(i_n) v(q_p) v(q_n)
+.save v(tank_p) v(tank_n) v(xdivider.clk_p) v(xdivider.clk_n) v(i_p) v(i_n) v(q_p) v(q_n)
 
 .control
 * the clock bias settles behind 3.6 kohm and 1.6 pF (tau 6 ns), so the window opens at 40 ns
@@ -56,6 +55,6 @@ let tank = v(tank_p) - v(tank_n)
 let latch_i = v(i_p) - v(i_n)
 let latch_q = v(q_p) - v(q_n)
 set numdgt=12
-wrdata coupler.txt tank latch_i latch_q v(clk_p) v(clk_n)
+wrdata coupler.txt tank latch_i latch_q v(xdivider.clk_p) v(xdivider.clk_n)
 .endc
 .end

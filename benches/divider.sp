@@ -28,8 +28,7 @@ ikick 0 i_p pulse(0 20u 12n 50p 50p 100p 1)
 
 * DEVICE UNDER TEST
 xbias vdd 0 en range vdd vdd vdd vdd ibias pbias nbias vclk hq_bias
-xcoupler 0 vclk tank_p tank_n clk_p clk_n hq_coupler
-xdivider vdd 0 clk_p clk_n i_p i_n q_p q_n hq_divider
+xdivider vdd 0 vclk tank_p tank_n i_p i_n q_p q_n hq_divider
 
 * OUTPUT BUFFERS
 xout0 vdd 0 nbias i_p i_n out0_p out0_n hq_buffer
@@ -47,7 +46,7 @@ cl180n out180_n 0 40f
 cl270p out270_p 0 40f
 cl270n out270_n 0 40f
 
-.save v(tank_p) v(tank_n) v(clk_p) v(clk_n) v(out0_p) v(out0_n) v(out90_p) v(out90_n)
+.save v(tank_p) v(tank_n) v(xdivider.clk_p) v(xdivider.clk_n) v(out0_p) v(out0_n) v(out90_p) v(out90_n)
 + v(out180_p) v(out180_n) v(out270_p) v(out270_n)
 
 .control
@@ -59,6 +58,6 @@ let out0 = v(out0_p) - v(out0_n)
 let out90 = v(out90_p) - v(out90_n)
 let out180 = v(out180_p) - v(out180_n)
 let out270 = v(out270_p) - v(out270_n)
-wrdata divider.txt tank out0 out90 out180 out270 v(clk_p) v(clk_n)
+wrdata divider.txt tank out0 out90 out180 out270 v(xdivider.clk_p) v(xdivider.clk_n)
 .endc
 .end

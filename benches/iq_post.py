@@ -39,3 +39,4 @@ if locked:
     print(f"error_deg = {steps['step_0_90_deg']:.4f}")
     for name, value in steps.items():
         print(f"{name} = {value:.4f}")
+    print(f"worst_step_deg = {max(abs(value) for value in steps.values()):.4f}")

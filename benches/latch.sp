@@ -30,8 +30,7 @@ ikick 0 i_p pulse(0 20u 12n 50p 50p 100p 1)
 
 * CLOCK PATH AND LATCHES
 xbias vdd 0 en range vdd vdd vdd vdd ibias pbias nbias vclk hq_bias
-xcoupler 0 vclk tank_p tank_n clk_p clk_n hq_coupler
-xdivider vdd 0 clk_p clk_n i_p i_n q_p q_n hq_divider
+xdivider vdd 0 vclk tank_p tank_n i_p i_n q_p q_n hq_divider
 
 * NEXT STAGE
 xout0 vdd 0 nbias i_p i_n out0_p out0_n hq_buffer

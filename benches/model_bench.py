@@ -311,8 +311,7 @@ def fit_divider():
     cases = [(str(range_), range_, CHECK_CODE, DIVIDER_AMPLITUDE_V, frequency)
              for range_, frequency in enumerate(model.BAND_CENTRE_HZ)]
     blocks = """* DIVIDER AND LOADED BUFFERS
-xcoupler 0 vclk tank_p tank_n clk_p clk_n hq_coupler
-xdivider vdd 0 clk_p clk_n i_p i_n q_p q_n hq_divider
+xdivider vdd 0 vclk tank_p tank_n i_p i_n q_p q_n hq_divider
 xout0 vdd 0 nbias i_p i_n out0_p out0_n hq_buffer
 xout180 vdd 0 nbias i_n i_p out180_p out180_n hq_buffer
 xout90 vdd 0 nbias q_p q_n out90_p out90_n hq_buffer
@@ -330,7 +329,7 @@ ikick 0 i_p pulse(0 20u 0.3n 50p 50p 100p 1)
 """
     results = drive_runs("model_divider", "divider load driven across the tank nodes", blocks,
                          cases, DIVIDER_RUN,
-                         saves=("v(clk_p)", "v(clk_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)",
+                         saves=("v(xdivider.clk_p)", "v(xdivider.clk_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)",
                                 "v(out0_p)", "v(out0_n)"))
     divider = {"capacitance_f": [results[str(r)][1] for r in (0, 1)],
                "conductance_s": [results[str(r)][0] for r in (0, 1)]}

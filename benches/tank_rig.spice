@@ -51,8 +51,7 @@ cw_bus_p tank_p 0 60f
 cw_bus_n tank_n 0 60f
 
 * DIVIDER LOAD
-xcoupler 0 vclk tank_p tank_n clk_p clk_n hq_coupler
-xdivider vdd 0 clk_p clk_n i_p i_n q_p q_n hq_divider
+xdivider vdd 0 vclk tank_p tank_n i_p i_n q_p q_n hq_divider
 
 * OUTPUT BUFFERS
 * Their running tails pull nbias down by about 10 mV at ss_cold and so set the VCO tail, so they stay in.

@@ -6,7 +6,7 @@ from primitives import *
 # heights of the four link tracks above the origin of the hold row, top first, and the
 # columns under them; the divider lands each track on a q pad of one latch and a d pad of
 # the other, so with the second latch mirrored every track has the same length
-TRACKS = {"a": 0.0, "b": -1.2, "c": -2.4, "d": -3.6}
+TRACKS = {"a": 0.0, "b": -1.5, "c": -3.0, "d": -4.5}
 Q_COLUMN = 0.0
 D_COLUMN = -1.2
 
@@ -28,7 +28,7 @@ def pair(cell, y, fingers, finger_w, tail, outer, inner, outer_drain, inner_drai
 
 def band(hold):
     """Track heights of a latch whose hold row is drawn as given."""
-    base = snap(max(bus[3] for bus in hold.buses.values()) + 4.6)
+    base = snap(max(bus[3] for bus in hold.buses.values()) + 5.5)
     return {name: snap(base + offset) for name, offset in TRACKS.items()}
 
 

@@ -11,8 +11,7 @@ xbank vdd vss tank_p tank_n code0 code1 code2 code3 hq_capbank
 xrange vdd vss tank_p tank_n range hq_rangebank
 
 * DIVIDER
-xcoupler vss vclk tank_p tank_n clk_p clk_n hq_coupler
-xdivider vdd vss clk_p clk_n i_p i_n q_p q_n hq_divider
+xdivider vdd vss vclk tank_p tank_n i_p i_n q_p q_n hq_divider
 
 * OUTPUT BUFFERS
 * out180 and out270 take the crossed pair, so each latch output drives one latch and two buffer inputs
@@ -25,8 +24,6 @@ xout270 vdd vss nbias q_n q_p out270_p out270_n hq_buffer
 * tank bus from the inductor ports past the five tank blocks
 cw_tank_p tank_p vss 60f
 cw_tank_n tank_n vss 60f
-cw_clk_p clk_p vss 4f
-cw_clk_n clk_n vss 4f
 * I and Q routes are drawn alike, so they carry one estimate
 cw_i_p i_p vss 8f
 cw_i_n i_n vss 8f
