@@ -3,8 +3,8 @@ import sys
 import hq_latch
 from primitives import *
 
-GAP = 1.5            # latch to coupler
-CLOCK_PITCH = 1.2    # the two clock lines under the cell
+GAP = 1.5            # between the latches
+CLOCK_PITCH = 1.2    # clock lines and ground rail under the latches
 
 
 def ports(name):
@@ -29,13 +29,19 @@ def draw(cell):
     latch = ports("hq_latch")
     latch_box = child("hq_latch").dbbox()
     coupler_box = child("hq_coupler").dbbox()
-    tracks = {name: snap(latch["q_p"][1] + offset) for name, offset in hq_latch.TRACKS.items()}
+    top_track = latch["q_p"][1]
+    tracks = {name: snap(top_track + offset) for name, offset in hq_latch.TRACKS.items()}
 
     # PLACEMENT
-    # the master latch on the left and the slave mirrored on the right, the coupler between
-    # them and low enough that the link tracks pass above its capacitors
-    master_x = snap(coupler_box.left - GAP - latch_box.right)
-    coupler_y = snap(tracks["d"] - 1.5 - coupler_box.top)
+    # the master latch on the left and the slave mirrored on the right, close about the axis
+    # so that the links stay short, and the coupler under both with each clock's capacitor
+    # under the latch that it tracks
+    master_x = snap(-latch_box.right - GAP / 2)
+    upper = snap(latch_box.bottom - 1.0)
+    lower = snap(upper - CLOCK_PITCH)
+    rail = snap(lower - CLOCK_PITCH)
+    plate = snap(rail - 1.2)
+    coupler_y = snap(plate - 0.2 - coupler_box.top)
     place(cell, "hq_latch", master_x, 0.0)
     place(cell, "hq_latch", -master_x, 0.0, mirror=True)
     place(cell, "hq_coupler", 0.0, coupler_y)
@@ -60,61 +66,71 @@ def draw(cell):
         wire(cell, "met4", [q_point, d_point], 0.4)
         label(cell, "met4", 0.0, y, net)
 
-    # CLOCK
-    # two met3 lines under the cell, each net on the upper line on its own capacitor's side,
-    # so the master and the slave see their clocks through mirrored routes; the lines swap at
-    # the axis, clk_p through met2 and clk_n on met3
-    upper = snap(min(latch_box.bottom, coupler_y + coupler_box.bottom) - 1.0)
-    lower = snap(upper - CLOCK_PITCH)
-    heads = sorted(shapes("hq_coupler", "met2"))
-    sources = {"clk_p": center(heads[0]), "clk_n": center(heads[-1])}
-    for side, near, far in ((-1, "clk_p", "clk_n"), (1, "clk_n", "clk_p")):
-        outer = at(side, *latch["clk_p"])
-        inner = at(side, *latch["clk_n"])
-        source = (sources[near][0], sources[near][1] + coupler_y)
-        for point, level in ((outer, upper), (inner, lower), (source, upper)):
-            wire(cell, "met2", [point, (point[0], level)], 0.3)
-            via(cell, point[0], level, "met2", "met3")
-        end = snap(side * 1.0)
-        wire(cell, "met3", [(outer[0], upper), (end if near == "clk_p" else 0.0, upper)], 0.4)
-        wire(cell, "met3", [(inner[0], lower), (0.0 if near == "clk_p" else end, lower)], 0.4)
-    via(cell, -1.0, upper, "met2", "met3")
-    via(cell, 1.0, lower, "met2", "met3")
-    wire(cell, "met2", [(-1.0, upper), (-1.0, lower), (1.0, lower)], 0.3)
-    wire(cell, "met3", [(0.0, lower), (0.0, upper)], 0.4)
-    label(cell, "met3", -5.0, upper, "clk_p")
-    label(cell, "met3", 5.0, upper, "clk_n")
-
-    # SUPPLIES
-    # vdd joins the load heads above the band, vss the latches' tap rows and the coupler's tap
-    # on a met1 rail under the clock lines
-    top = snap(latch_box.top + 1.0)
+    # SHIELDS AND VDD
+    # three vdd shields on met4 span both latches and join at combs beyond the outer load
+    # heads, where met1 risers take them down to each latch's vdd bar
     vdd = latch["vdd"]
     heads = [rect for rect in shapes("hq_latch", "met1") if rect[1] < vdd[1] < rect[3] and rect[2] - rect[0] > 1.5]
-    reach = max(rect[2] for rect in heads) - 1.0
+    reach = snap(max(rect[2] for rect in heads) - 1.0)
+    levels = [snap(top_track + offset) for offset in hq_latch.SHIELDS]
+    combs = [at(side, -reach, 0.0)[0] for side in (-1, 1)]
+    for y in levels:
+        wire(cell, "met4", [(combs[0], y), (combs[1], y)], 0.4)
+    for x in combs:
+        wire(cell, "met4", [(x, min(levels)), (x, max(levels))], 0.4)
+        wire(cell, "met1", [(x, vdd[1]), (x, max(levels))], 1.0)
+        via(cell, x, max(levels), "met1", "met4")
+    label(cell, "met4", 0.0, max(levels), "vdd")
+
+    # CLOCK
+    # each latch's outer clock port, its own capacitor's clock, drops straight onto that top
+    # plate; the inner ports take the other capacitor's clock on two met3 lines that cross
+    # over at the axis, clk_p on the upper one and clk_n on the lower
+    # the vias stand off the capacitors by the spacing that a MIM keeps from other met3
+    rise = snap(plate + 1.6)
+    tops = [rect for rect in shapes("hq_coupler", "met4") if rect[3] - rect[1] > 20.0]
+    tops = sorted((rect[0], rect[1], rect[2], rect[3] + coupler_y) for rect in tops)
     for side in (-1, 1):
-        x, y = at(side, reach, vdd[1])
-        wire(cell, "met1", [(x, y), (x, top)], 1.0)
-    wire(cell, "met1", [at(-1, reach, top), at(1, reach, top)], 1.0)
-    label(cell, "met1", 0.0, top, "vdd")
-    rail = snap(lower - 1.2)
-    # each latch's clock-row taps reach out past the row's end to a via, the tie used here
+        top = tops[0] if side < 0 else tops[-1]
+        x, y = at(side, *latch["clk_p"])
+        wire(cell, "met2", [(x, y), (x, rise)], 0.3)
+        via(cell, x, rise, "met2", "met4")
+        wire(cell, "met4", [(x, rise), (x, top[3] - 0.5)], 0.6)
+    for side, net, level in ((-1, "clk_p", upper), (1, "clk_n", lower)):
+        top = tops[0] if side < 0 else tops[-1]
+        start = snap(side * 3.0)
+        via(cell, start, rise, "met2", "met4")
+        wire(cell, "met4", [(start, rise), (start, top[3] - 0.5)], 0.6)
+        wire(cell, "met2", [(start, rise), (start, level)], 0.3)
+        via(cell, start, level, "met2", "met3")
+        x, y = at(-side, *latch["clk_n"])
+        wire(cell, "met2", [(x, y), (x, level)], 0.3)
+        via(cell, x, level, "met2", "met3")
+        wire(cell, "met3", [(start, level), (x, level)], 0.4)
+        label(cell, "met3", start, level, net)
+
+    # GROUND
+    # the latches' clock-row taps reach out past the row's end to a via, tied here to a met1
+    # rail, which met2 takes down between the capacitors to the coupler's tap
     tie = center(max((rect for rect in shapes("hq_latch", "via1") if rect[1] < 0), key=lambda rect: rect[0]))
-    ground = snap(tie[0])
     for side in (-1, 1):
-        x, y = at(side, ground, tie[1])
+        x, y = at(side, tie[0], tie[1])
         wire(cell, "met1", [(x, y), (x, rail)], 0.5)
+    wire(cell, "met1", [at(-1, tie[0], rail), at(1, tie[0], rail)], 0.5)
     tap = [rect for rect in shapes("hq_coupler", "met1") if rect[1] < -1.0][0]
-    wire(cell, "met1", [(0.0, center(tap)[1] + coupler_y), (0.0, rail)], 0.5)
-    wire(cell, "met1", [at(-1, ground, rail), at(1, ground, rail)], 0.5)
+    tap_y = center(tap)[1] + coupler_y
+    via(cell, 0.0, rail, "met1", "met2")
+    via(cell, 0.0, tap_y, "met1", "met2")
+    wire(cell, "met2", [(0.0, rail), (0.0, tap_y)], 0.5)
     label(cell, "met1", 0.0, rail, "vss")
 
     # INPUTS
-    vclk = ports("hq_coupler")["vclk"]
+    coupler = ports("hq_coupler")
+    vclk = coupler["vclk"]
     box(cell, "met1", vclk[0] - 0.2, vclk[1] + coupler_y - 0.15, vclk[0] + 0.2, vclk[1] + coupler_y + 0.15)
     label(cell, "met1", vclk[0], vclk[1] + coupler_y, "vclk")
     for net in ("tank_p", "tank_n"):
-        x, y = ports("hq_coupler")[net]
+        x, y = coupler[net]
         box(cell, "met3", x - 0.5, y + coupler_y - 0.1, x + 0.5, y + coupler_y + 0.1)
         label(cell, "met3", x, y + coupler_y, net)
 

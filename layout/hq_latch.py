@@ -3,10 +3,12 @@ import sys
 from primitives import *
 
 # LINK BAND
-# heights of the four link tracks above the origin of the hold row, top first, and the
-# columns under them; the divider lands each track on a q pad of one latch and a d pad of
-# the other, so with the second latch mirrored every track has the same length
-TRACKS = {"a": 0.0, "b": -1.5, "c": -3.0, "d": -4.5}
+# heights of the four link tracks from the top one, and the columns under them; the divider
+# lands each track on a q pad of one latch and a d pad of the other, so with the second latch
+# mirrored every track has the same length. The divider puts shields at +1.5, -1.5 and -7.5,
+# so that every track has two neighbours and only i_n lies between Q tracks, one of each sign.
+TRACKS = {"a": 0.0, "b": -3.0, "c": -4.5, "d": -6.0}
+SHIELDS = (1.5, -1.5, -7.5)
 Q_COLUMN = 0.0
 D_COLUMN = -1.2
 
@@ -28,7 +30,7 @@ def pair(cell, y, fingers, finger_w, tail, outer, inner, outer_drain, inner_drai
 
 def band(hold):
     """Track heights of a latch whose hold row is drawn as given."""
-    base = snap(max(bus[3] for bus in hold.buses.values()) + 5.5)
+    base = snap(max(bus[3] for bus in hold.buses.values()) + 7.0)
     return {name: snap(base + offset) for name, offset in TRACKS.items()}
 
 
