@@ -6,10 +6,10 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim check venv test layout signoff table crossings mismatch rc rc-split plots clean
+.PHONY: sim check venv test layout extracted signoff table crossings mismatch stress rc rc-split plots clean
 
 # both ranges side by side, each in its own folder
-sim: venv layout
+sim: venv extracted
 	signoff sim signoff/hunter_quad.toml top --corner tt --at range=0 --out build/sim/range0 > build/sim_range0.log 2>&1 & \
 	signoff sim signoff/hunter_quad.toml top --corner tt --at range=1 --out build/sim/range1 > build/sim_range1.log 2>&1; \
 	second=$$?; wait $$!; first=$$?; cat build/sim_range0.log build/sim_range1.log; test $$first -eq 0 -a $$second -eq 0
@@ -30,15 +30,27 @@ DRAWN := $(basename $(notdir $(filter-out layout/primitives.py,$(wildcard layout
 layout:
 	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py build/layout || exit 1; done
 
+# The tank cells' capacitance-only extractions with each set of identical parallel fingers as one
+# device of m fingers, which simulates exactly as Magic's netlist and about five times as fast.
+# signoff/hunter_quad.toml signs off on these; each leaf's own configuration keeps Magic's netlist.
+# No bench that holds these cells runs mismatch, where m copies would share one draw.
+MERGED := hq_vco_core hq_varactor hq_capbank hq_rangebank
+
+extracted: layout
+	@mkdir -p build/merged; for cell in $(MERGED); do \
+	  signoff extract signoff/$$cell.toml $$cell > /dev/null && \
+	  $(PYTHON) -m hunter_quad.merge build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
 # every configuration, whole; the last line of each run is its verdict
-signoff: venv layout
+signoff: venv extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 
 # the band-select testbench's VCO tables, from the model bench at the sign-off corners; the
 # sim's verdict is left aside, because table_stale fails whenever the tables are due
-table: venv layout
+table: venv extracted
 	rm -rf build/table
 	-signoff sim signoff/hunter_quad.toml model --corner tt,ss_cold,ff_hot -j 2 --out build/table
 	$(VENV)/bin/python -m hunter_quad.table build/table
@@ -50,7 +62,7 @@ table: venv layout
 # at a crossing, so its table_stale row reads unmeasured there.
 CROSSINGS := ss_cold_passives_low,ff_hot_low_supply,tt_passives_high,tt_passives_low,ff_hot_passives_high
 
-crossings: venv layout
+crossings: venv extracted
 	@mkdir -p build/crossings; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -59,21 +71,29 @@ crossings: venv layout
 	  signoff sim build/crossings/$$name.toml $$benches --corner $(CROSSINGS) --samples 0 --out build/crossings/$$name || status=1; \
 	done; exit $$status
 
+# the whole stress matrix at the sign-off corners, of which CI keeps the binding cases; peak_neg_mv
+# binds only at vctrl 1.5 V, so its figures at 0.3 V are printed and bound nothing
+stress: venv extracted
+	signoff sim signoff/hunter_quad.toml stress --corner tt,ss_cold,ff_hot --at range=0,1 --at code=0,14,15 \
+	  --at vc=0.3,1.5 --samples 0 -j $(STRESS_JOBS) --out build/stress
+
+STRESS_JOBS ?= 8
+
 # 200 mismatch samples of the iq bench at both input frequencies
-mismatch: venv layout
+mismatch: venv extracted
 	signoff sim signoff/hunter_quad.toml iq --corner tt --samples 200 --out build/mismatch
 
 # the tank and clock cells with Magic's resistance extraction beside capacitance only, each case
 # of hunter_quad/rc.py with a time bound; fails on a missed row or an amplitude more than 10% down
 RC_JOBS ?= 4
 
-rc: venv layout
+rc: venv extracted
 	$(VENV)/bin/python -m hunter_quad.rc --out build/rc --jobs $(RC_JOBS) $(RC_CASES)
 
 # the stress case at ss_cold, range 0, code 14, vctrl 0.3 V with resistance on one cell at a time
 RC_SPLIT := hq_vco_core hq_varactor hq_capbank hq_rangebank hq_coupler hq_latch hq_buffer
 
-rc-split: venv layout
+rc-split: venv extracted
 	@status=0; for cell in $(RC_SPLIT); do \
 	  $(VENV)/bin/python -m hunter_quad.rc --out build/rc --jobs 1 --alone $$cell stress_split || status=1; \
 	done; exit $$status

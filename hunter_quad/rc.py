@@ -56,6 +56,8 @@ def with_resistance(text, cells, minutes):
             if name.group(1) in cells:
                 if re.search(r"(?m)^parasitics\s*=", block):
                     raise ValueError(f"{name.group(1)} already sets parasitics")
+                # a merged netlist is capacitance only, so the resistance copy extracts the layout itself
+                block = re.sub(r"(?m)^extracted\s*=.*\n", "", block)
                 block = block.rstrip("\n") + '\nparasitics = "rc"\n\n'
                 found.add(name.group(1))
         elif header == "[[bench]]":
