@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim check venv test layout extracted signoff table crossings mismatch stress rc rc-split plots clean
+.PHONY: sim check venv test layout extracted signoff table crossings mismatch rc rc-split plots clean
 
 # both ranges side by side, each in its own folder
 sim: venv extracted
@@ -70,14 +70,6 @@ crossings: venv extracted
 	  benches=$$($(PYTHON) -c "import tomllib, sys; print(' '.join(b['name'] for b in tomllib.load(open(sys.argv[1], 'rb'))['bench'] if 'no_corners' not in b))" $$config); \
 	  signoff sim build/crossings/$$name.toml $$benches --corner $(CROSSINGS) --samples 0 --out build/crossings/$$name || status=1; \
 	done; exit $$status
-
-# the whole stress matrix at the sign-off corners, of which CI keeps the binding cases; peak_neg_mv
-# binds only at vctrl 1.5 V, so its figures at 0.3 V are printed and bound nothing
-stress: venv extracted
-	signoff sim signoff/hunter_quad.toml stress --corner tt,ss_cold,ff_hot --at range=0,1 --at code=0,14,15 \
-	  --at vc=0.3,1.5 --samples 0 -j $(STRESS_JOBS) --out build/stress
-
-STRESS_JOBS ?= 8
 
 # 200 mismatch samples of the iq bench at both input frequencies
 mismatch: venv extracted
