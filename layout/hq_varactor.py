@@ -11,7 +11,7 @@ def draw(cell):
 
     def row(target, gate):
         return gated_row(target, groups, fingers, finger_w, ["vctrl"] * (fingers + 1), gate, "vdd", ["vctrl"],
-                         1.0, 4.0)
+                         0.6, 8.0)
 
     lower = row(cell, "tank_p")
     rail = lower["rails"]["vctrl"]

@@ -11,7 +11,7 @@ def draw(cell):
 
     def row(target, drain, gate, order):
         return gated_row(target, groups, fingers, finger_w, alternate("cs", drain, fingers), gate, "cs", order,
-                         1.2, 4.0, contact_rows=3)
+                         0.6, 4.0, contact_rows=3)
 
     lower = row(cell, "tank_p", "tank_n", ["tank_p", "cs", "tank_n"])
     rails = lower["rails"]

@@ -274,10 +274,14 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
         for j in range(mcon_rows):
             box(cell, "mcon", left + 0.06, mcon_y + j * 0.36, left + 0.23, mcon_y + j * 0.36 + 0.17)
         if upper:
+            # A thin met2 riser from one via1 at the strap's top keeps the strips' coupling to
+            # their neighbours down. It overshoots its bus so that a mirrored row's cuts land on
+            # the same places.
             strap = box(cell, "met1", middle - 0.13, mcon_y - 0.06, middle + 0.13, mcon_y + mcon_rows * 0.36 - 0.13)
-            cuts(cell, "via1", middle - 0.075, strap[1] + 0.085, middle + 0.075, strap[3] - 0.085)
-            # the strap overshoots its bus so that a mirrored row's cuts land on the same places
-            box(cell, "met2", middle - 0.14, strap[1], middle + 0.14, bus_y[net][1] + 0.01)
+            box(cell, "via1", middle - 0.075, strap[3] - 0.235, middle + 0.075, strap[3] - 0.085)
+            box(cell, "met2", middle - 0.13, strap[3] - 0.32, middle + 0.13, strap[3])
+            box(cell, "met2", middle - 0.07, strap[3] - 0.32, middle + 0.07, bus_y[net][1] + 0.01)
+            box(cell, "met2", middle - 0.14, bus_y[net][0], middle + 0.14, bus_y[net][1] + 0.01)
             cuts(cell, "via2", middle - 0.1, bus_y[net][0] + 0.075, middle + 0.1, bus_y[net][1] - 0.075)
             continue
         strap_top = bus_y[net][1]
@@ -417,7 +421,7 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
 # ROWS GATED FROM BOTH ENDS
 
 def gated_row(cell, groups, fingers, finger_w, nets, gate, body, order, bus, sheet, column=1.5, gap=0.25,
-              upper_bar=1.6, contact_rows=2):
+              contact_rows=2):
     """A row of equal pFET groups at y = 0 about x = 0, gates contacted at both ends, for a mirrored pair of rows.
 
     Every group has fingers fingers of finger_w with a dummy at each end, strips on
@@ -434,14 +438,14 @@ def gated_row(cell, groups, fingers, finger_w, nets, gate, body, order, bus, she
     for index in range(groups):
         devices.append(mos(cell, snap(first + index * pitch), 0.0, "pfet", fingers * finger_w, 0.15, nets, gate,
                            body, dummy=True, bus=bus, order=order, well=False, upper=True, contact_rows=contact_rows,
-                           upper_bar=upper_bar))
+                           upper_bar=0.0))
     columns = [snap(first - gap - column)] + [snap(first + index * pitch + span + gap) for index in range(groups)]
     left, right = columns[0], columns[-1] + column
     upper, lower = devices[0].upper, devices[0].gate
 
     # GATE BARS
     # the lower bars stacked to met3 along the row, and a column at each end of every upper bar
-    sheet_top = -0.12
+    sheet_top = lower[3]
     stitch(cell, left, lower[1], right, sheet_top, "met1", "met3")
     for x in columns:
         stack(cell, x, sheet_top + 0.12, x + column, upper[3], "met1", "met3")

@@ -2,7 +2,7 @@
 
 * CROSS-COUPLED PAIR
 * 480 um each for 41 mS at 4.5 mA, n-well on the common source
-* 3 um fingers gated from both ends: 275 ohm a finger as extracted, 1.9 ohm a device with all tied
+* 3 um fingers gated from both ends: 275 ohm a finger as extracted, 1.92 ohm a device with all tied
 xmp1 tank_p tank_n cs cs sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=160 ad=69.60 as=73.08 pd=46.40 ps=48.72
 xmp2 tank_n tank_p cs cs sky130_fd_pr__pfet_01v8 w=480 l=0.15 nf=160 ad=69.60 as=73.08 pd=46.40 ps=48.72
 
