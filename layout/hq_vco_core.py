@@ -6,7 +6,7 @@ from primitives import *
 def draw(cell):
     # PAIR
     # xmp1's row below the rails and xmp2's mirrored above, each gated from both ends through its own
-    # sheet, and every strip's straps meet those of the strip above or below on one rail
+    # sheet, with the sources of both rows on the middle rail
     fingers, groups, finger_w = 40, 4, 3.0
 
     def row(target, drain, gate, order):

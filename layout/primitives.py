@@ -427,8 +427,8 @@ def gated_row(cell, groups, fingers, finger_w, nets, gate, body, order, bus, she
     Every group has fingers fingers of finger_w with a dummy at each end, strips on
     nets, and met3 buses in order above. A column in each gap and at both ends of
     the row joins the upper gate bars to the lower ones, which are stacked to met3
-    along the whole row, and a met3 and met4 sheet sheet tall below the body taps
-    carries the gate net. Returns the groups, the rails across the row, the body
+    along the whole row, and a met3 and met4 sheet below the body taps, sheet um
+    tall, carries the gate net. Returns the groups, the rails across the row, the body
     bar, the sheet and the row's extent."""
     strips = fingers + 3
     span = strips * SD + (strips - 1) * 0.15
