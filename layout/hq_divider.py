@@ -4,7 +4,7 @@ import hq_latch
 from primitives import *
 
 GAP = 1.5            # between the latches
-CLOCK_PITCH = 1.2    # clock lines and ground rail under the latches
+CLOCK_PITCH = 1.2    # clock lines and ground rail over the latches
 
 
 def ports(name):
@@ -29,19 +29,17 @@ def draw(cell):
     latch = ports("hq_latch")
     latch_box = child("hq_latch").dbbox()
     coupler_box = child("hq_coupler").dbbox()
-    top_track = latch["q_p"][1]
-    tracks = {name: snap(top_track + offset) for name, offset in hq_latch.TRACKS.items()}
+    tracks = hq_latch.TRACKS
 
     # PLACEMENT
     # the master latch on the left and the slave mirrored on the right, close about the axis
-    # so that the links stay short, and the coupler under both with each clock's capacitor
-    # under the latch that it tracks
+    # so that the links stay short, and the coupler over both with each clock's capacitor
+    # over the latch that it tracks
     master_x = snap(-latch_box.right - GAP / 2)
-    upper = snap(latch_box.bottom - 1.0)
-    lower = snap(upper - CLOCK_PITCH)
-    rail = snap(lower - CLOCK_PITCH)
-    plate = snap(rail - 1.2)
-    coupler_y = snap(plate - 0.2 - coupler_box.top)
+    lower = snap(latch_box.top + 1.0)
+    upper = snap(lower + CLOCK_PITCH)
+    rail = snap(upper + CLOCK_PITCH)
+    coupler_y = snap(rail + 1.5 - coupler_box.bottom)
     place(cell, "hq_latch", master_x, 0.0)
     place(cell, "hq_latch", -master_x, 0.0, mirror=True)
     place(cell, "hq_coupler", 0.0, coupler_y)
@@ -54,75 +52,66 @@ def draw(cell):
     # each track lands on a q pad of one latch and a d pad of the other, so all four run
     # straight over the same length: i_p and i_n from the master's q to the slave's d,
     # q_p and q_n from the slave's q to the master's d, crossed
-    q_x, d_x = latch["q_p"][0], latch["d_p"][0]
-    links = [("i_p", "a", (-1, q_x), (1, d_x)), ("q_p", "b", (1, q_x), (-1, d_x)),
-             ("i_n", "c", (-1, q_x), (1, d_x)), ("q_n", "d", (1, q_x), (-1, d_x))]
-    for net, track, q_end, d_end in links:
+    links = [("i_p", "a", -1), ("q_p", "b", 1), ("i_n", "c", -1), ("q_n", "d", 1)]
+    for net, track, driver in links:
         y = tracks[track]
-        q_point = at(q_end[0], q_end[1], y)
-        d_point = at(d_end[0], d_end[1], y)
+        q_point = at(driver, hq_latch.Q_COLUMN, y)
+        d_point = at(-driver, hq_latch.D_COLUMN, y)
         via(cell, *q_point, "met2", "met4")
         via(cell, *d_point, "met3", "met4")
         wire(cell, "met4", [q_point, d_point], 0.4)
         label(cell, "met4", 0.0, y, net)
 
-    # SHIELDS AND VDD
-    # three vdd shields on met4 span both latches and join at combs beyond the outer load
-    # heads, where met1 risers take them down to each latch's vdd bar
+    # SHIELDS
+    # three vdd shields on met4 span both latches and climb at each end to the latch's vdd bar
     vdd = latch["vdd"]
-    heads = [rect for rect in shapes("hq_latch", "met1") if rect[1] < vdd[1] < rect[3] and rect[2] - rect[0] > 1.5]
-    reach = snap(max(rect[2] for rect in heads) - 1.0)
-    levels = [snap(top_track + offset) for offset in hq_latch.SHIELDS]
-    combs = [at(side, -reach, 0.0)[0] for side in (-1, 1)]
-    for y in levels:
-        wire(cell, "met4", [(combs[0], y), (combs[1], y)], 0.4)
-    for x in combs:
-        wire(cell, "met4", [(x, min(levels)), (x, max(levels))], 0.4)
-        wire(cell, "met1", [(x, vdd[1]), (x, max(levels))], 1.0)
-        via(cell, x, max(levels), "met1", "met4")
-    label(cell, "met4", 0.0, max(levels), "vdd")
+    bars = [rect for rect in shapes("hq_latch", "met4") if rect[1] < vdd[1] < rect[3]]
+    reach = snap(min(rect[0] for rect in bars) + 0.2)
+    ends = [at(side, reach, 0.0)[0] for side in (-1, 1)]
+    for y in hq_latch.SHIELDS:
+        wire(cell, "met4", [(ends[0], y), (ends[1], y)], 0.4)
+    for x in ends:
+        wire(cell, "met4", [(x, min(hq_latch.SHIELDS)), (x, vdd[1])], 0.4)
+    label(cell, "met4", 0.0, hq_latch.SHIELDS[0], "vdd")
 
     # CLOCK
-    # each latch's outer clock port, its own capacitor's clock, drops straight onto that top
-    # plate; the inner ports take the other capacitor's clock on two met3 lines that cross
-    # over at the axis, clk_p on the upper one and clk_n on the lower
-    # the vias stand off the capacitors by the spacing that a MIM keeps from other met3
-    rise = snap(plate + 1.6)
-    tops = [rect for rect in shapes("hq_coupler", "met4") if rect[3] - rect[1] > 20.0]
-    tops = sorted((rect[0], rect[1], rect[2], rect[3] + coupler_y) for rect in tops)
+    # each latch's outer clock port, its own capacitor's clock, rises straight onto that top
+    # plate; the inner ports take the other capacitor's clock from its bias head on two met3
+    # lines, clk_n on the lower and clk_p on the upper, which cross at the axis
+    tops = sorted(rect for rect in shapes("hq_coupler", "met4") if rect[3] - rect[1] > 20.0)
+    heads = sorted(shapes("hq_coupler", "met2"))
     for side in (-1, 1):
         top = tops[0] if side < 0 else tops[-1]
         x, y = at(side, *latch["clk_p"])
-        wire(cell, "met2", [(x, y), (x, rise)], 0.3)
+        rise = snap(y + 0.5)
         via(cell, x, rise, "met2", "met4")
-        wire(cell, "met4", [(x, rise), (x, top[3] - 0.5)], 0.6)
+        wire(cell, "met2", [(x, y), (x, rise)], 0.3)
+        wire(cell, "met4", [(x, rise), (x, top[1] + coupler_y + 0.5)], 0.6)
     for side, net, level in ((-1, "clk_p", upper), (1, "clk_n", lower)):
-        top = tops[0] if side < 0 else tops[-1]
-        start = snap(side * 3.0)
-        via(cell, start, rise, "met2", "met4")
-        wire(cell, "met4", [(start, rise), (start, top[3] - 0.5)], 0.6)
-        wire(cell, "met2", [(start, rise), (start, level)], 0.3)
-        via(cell, start, level, "met2", "met3")
+        head = center(heads[0] if side < 0 else heads[-1])
+        source = (head[0], head[1] + coupler_y)
+        wire(cell, "met2", [source, (source[0], level)], 0.3)
+        via(cell, source[0], level, "met2", "met3")
         x, y = at(-side, *latch["clk_n"])
         wire(cell, "met2", [(x, y), (x, level)], 0.3)
         via(cell, x, level, "met2", "met3")
-        wire(cell, "met3", [(start, level), (x, level)], 0.4)
-        label(cell, "met3", start, level, net)
+        wire(cell, "met3", [(source[0], level), (x, level)], 0.4)
+        label(cell, "met3", source[0], level, net)
 
     # GROUND
-    # the latches' clock-row taps reach out past the row's end to a via, tied here to a met1
-    # rail, which met2 takes down between the capacitors to the coupler's tap
-    tie = center(max((rect for rect in shapes("hq_latch", "via1") if rect[1] < 0), key=lambda rect: rect[0]))
+    # each latch's spine comes up to a met4 rail over the clock lines, which drops to the
+    # coupler's tap on the axis
+    spine = latch["vss"]
     for side in (-1, 1):
-        x, y = at(side, tie[0], tie[1])
-        wire(cell, "met1", [(x, y), (x, rail)], 0.5)
-    wire(cell, "met1", [at(-1, tie[0], rail), at(1, tie[0], rail)], 0.5)
+        x, y = at(side, *spine)
+        via(cell, x, y, "met3", "met4")
+        wire(cell, "met4", [(x, y), (x, rail)], 0.5)
+    wire(cell, "met4", [at(-1, spine[0], rail), at(1, spine[0], rail)], 0.5)
     tap = [rect for rect in shapes("hq_coupler", "met1") if rect[1] < -1.0][0]
     tap_y = center(tap)[1] + coupler_y
-    via(cell, 0.0, rail, "met1", "met2")
-    via(cell, 0.0, tap_y, "met1", "met2")
-    wire(cell, "met2", [(0.0, rail), (0.0, tap_y)], 0.5)
-    label(cell, "met1", 0.0, rail, "vss")
+    via(cell, 0.0, tap_y, "met1", "met4")
+    wire(cell, "met4", [(0.0, rail), (0.0, tap_y)], 0.5)
+    label(cell, "met4", 0.0, rail, "vss")
 
     # INPUTS
     coupler = ports("hq_coupler")
