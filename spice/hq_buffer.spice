@@ -7,7 +7,7 @@ xrln vdd out_n vss sky130_fd_pr__res_high_po w=5.73 l=4.18
 
 * INPUT PAIR
 * 0.3 um long for input offset, 24 um wide to switch fully on the latch swing
-* 3 um fingers, 354 ohm extracted from in_p to a gate: pole near 50 GHz
+* 3 um fingers: 354 ohm extracted from the input port to a finger's gate of 9.1 fF, pole near 49 GHz
 xmip out_n in_p tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=8 ad=3.48 as=3.48 pd=2.32 ps=2.32
 xmin out_p in_n tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.3 nf=8 ad=3.48 as=3.48 pd=2.32 ps=2.32
 

@@ -7,18 +7,20 @@ xrlp vdd q_p vss sky130_fd_pr__res_high_po w=5.73 l=7.12
 xrln vdd q_n vss sky130_fd_pr__res_high_po w=5.73 l=7.12
 
 * TRACK PAIR
-* 20 um steers the whole 1.25 mA on the other latch's swing
-* 2.5 um fingers, 566 ohm extracted from d_p to a gate: pole near 64 GHz
-xmtp q_n d_p st vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.90 as=2.90 pd=2.32 ps=2.32
-xmtn q_p d_n st vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.90 as=2.90 pd=2.32 ps=2.32
-* 45 um for master-to-slave matching of the clock devices
-* 3.75 um fingers, 760 ohm extracted from clk_p to a gate: pole near 32 GHz
-xmct st clk_p vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=12 ad=6.53 as=6.53 pd=3.48 ps=3.48
+* 22 um steers the whole 1.25 mA on the other latch's swing. Fingers this narrow carry about
+* 9% less current per um than 5 um ones, so the pair is 10% wider than in wide fingers.
+* 2.75 um fingers: 609 ohm extracted from the data port to a finger's gate of 4.9 fF, pole near 54 GHz
+xmtp q_n d_p st vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=8 ad=3.19 as=3.19 pd=2.32 ps=2.32
+xmtn q_p d_n st vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=8 ad=3.19 as=3.19 pd=2.32 ps=2.32
+* 50.4 um for master-to-slave matching of the clock devices. It carries the current of 45 um in
+* the 13.5 um fingers of the vclk replica, which give 12% more per um at the same bias.
+* 3.15 um fingers: 670 ohm extracted from the clock port to a finger's gate of 5.6 fF, pole near 43 GHz
+xmct st clk_p vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=0.15 nf=16 ad=7.31 as=7.31 pd=4.64 ps=4.64
 
 * HOLD PAIR
 * as wide as the track pair, so it regenerates within half a clock period
-xmhp q_n q_p sh vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.90 as=2.90 pd=2.32 ps=2.32
-xmhn q_p q_n sh vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=8 ad=2.90 as=2.90 pd=2.32 ps=2.32
-xmch sh clk_n vss vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=12 ad=6.53 as=6.53 pd=3.48 ps=3.48
+xmhp q_n q_p sh vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=8 ad=3.19 as=3.19 pd=2.32 ps=2.32
+xmhn q_p q_n sh vss sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=8 ad=3.19 as=3.19 pd=2.32 ps=2.32
+xmch sh clk_n vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=0.15 nf=16 ad=7.31 as=7.31 pd=4.64 ps=4.64
 
 .ends hq_latch
