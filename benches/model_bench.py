@@ -329,8 +329,8 @@ ikick 0 i_p pulse(0 20u 0.3n 50p 50p 100p 1)
 """
     results = drive_runs("model_divider", "divider load driven across the tank nodes", blocks,
                          cases, DIVIDER_RUN,
-                         saves=("v(xdivider.clk_p)", "v(xdivider.clk_n)", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)",
-                                "v(out0_p)", "v(out0_n)"))
+                         saves=("v(xdivider.clk_p)", "v(xdivider.clk_n)", "v(i_p)", "v(i_n)",
+                                "v(q_p)", "v(q_n)", "v(out0_p)", "v(out0_n)"))
     divider = {"capacitance_f": [results[str(r)][1] for r in (0, 1)],
                "conductance_s": [results[str(r)][0] for r in (0, 1)]}
 

@@ -11,7 +11,7 @@ def ports(name):
     """Label positions of a drawn child, by net."""
     cell = child(name)
     found = {}
-    for layer, number in LABELS.items():
+    for number in LABELS.values():
         for shape in cell.shapes(LAYOUT.layer(*number)).each():
             if shape.is_text():
                 found[shape.text.string] = (shape.text.x / 1000, shape.text.y / 1000)
@@ -32,9 +32,7 @@ def draw(cell):
     tracks = hq_latch.TRACKS
 
     # PLACEMENT
-    # the master latch on the left and the slave mirrored on the right, close about the axis
-    # so that the links stay short, and the coupler over both with each clock's capacitor
-    # over the latch that it tracks
+    # each clock's capacitor sits over the latch that it tracks
     master_x = snap(-latch_box.right - GAP / 2)
     lower = snap(latch_box.top + 1.0)
     upper = snap(lower + CLOCK_PITCH)
@@ -49,9 +47,8 @@ def draw(cell):
         return (master_x + x, y) if side < 0 else (-master_x - x, y)
 
     # LINKS
-    # each track lands on a q pad of one latch and a d pad of the other, so all four run
-    # straight over the same length: i_p and i_n from the master's q to the slave's d,
-    # q_p and q_n from the slave's q to the master's d, crossed
+    # I runs from the master's q pads to the slave's d pads and Q back, crossed; a q pad and
+    # a d pad sit at the same place in both latches, so all four tracks have one length
     links = [("i_p", "a", -1), ("q_p", "b", 1), ("i_n", "c", -1), ("q_n", "d", 1)]
     for net, track, driver in links:
         y = tracks[track]
@@ -63,7 +60,6 @@ def draw(cell):
         label(cell, "met4", 0.0, y, net)
 
     # SHIELDS
-    # three vdd shields on met4 span both latches and climb at each end to the latch's vdd bar
     vdd = latch["vdd"]
     bars = [rect for rect in shapes("hq_latch", "met4") if rect[1] < vdd[1] < rect[3]]
     reach = snap(min(rect[0] for rect in bars) + 0.2)
@@ -75,9 +71,8 @@ def draw(cell):
     label(cell, "met4", 0.0, hq_latch.SHIELDS[0], "vdd")
 
     # CLOCK
-    # each latch's outer clock port, its own capacitor's clock, rises straight onto that top
-    # plate; the inner ports take the other capacitor's clock from its bias head on two met3
-    # lines, clk_n on the lower and clk_p on the upper, which cross at the axis
+    # the outer ports rise onto the capacitor above them, the inner ones reach across to the
+    # other capacitor's bias head on two lines that cross at the axis
     tops = sorted(rect for rect in shapes("hq_coupler", "met4") if rect[3] - rect[1] > 20.0)
     heads = sorted(shapes("hq_coupler", "met2"))
     for side in (-1, 1):
@@ -99,8 +94,6 @@ def draw(cell):
         label(cell, "met3", source[0], level, net)
 
     # GROUND
-    # each latch's spine comes up to a met4 rail over the clock lines, which drops to the
-    # coupler's tap on the axis
     spine = latch["vss"]
     for side in (-1, 1):
         x, y = at(side, *spine)
@@ -116,8 +109,9 @@ def draw(cell):
     # INPUTS
     coupler = ports("hq_coupler")
     vclk = coupler["vclk"]
-    box(cell, "met1", vclk[0] - 0.2, vclk[1] + coupler_y - 0.15, vclk[0] + 0.2, vclk[1] + coupler_y + 0.15)
-    label(cell, "met1", vclk[0], vclk[1] + coupler_y, "vclk")
+    x, y = vclk[0], vclk[1] + coupler_y
+    box(cell, "met1", x - 0.2, y - 0.15, x + 0.2, y + 0.15)
+    label(cell, "met1", x, y, "vclk")
     for net in ("tank_p", "tank_n"):
         x, y = coupler[net]
         box(cell, "met3", x - 0.5, y + coupler_y - 0.1, x + 0.5, y + coupler_y + 0.1)

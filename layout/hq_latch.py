@@ -3,11 +3,9 @@ import sys
 from primitives import *
 
 # LINK BAND
-# heights of the four link tracks under the track row, and the columns at which they
-# end; the divider lands each track on a q pad of one latch and a d pad of the other, so
-# with the second latch mirrored every track has the same length. The divider adds vdd
-# shields at SHIELDS, so that every track has two neighbours and i_p, the one track between
-# two others, lies between q_p and q_n.
+# The divider lands each link track on a q pad of one latch and a d pad of the mirrored
+# other. Its vdd shields give every track two neighbours, and put i_p alone between two
+# signal tracks, which are q_p and q_n, so that neither pair couples into the other.
 TRACKS = {"c": -2.0, "b": -5.0, "a": -6.5, "d": -8.0}
 SHIELDS = (-0.5, -3.5, -9.5)
 D_COLUMN = 0.0
@@ -47,8 +45,6 @@ def draw(cell):
     tracks = TRACKS
 
     # CLOCK INPUTS
-    # both leave the clock row's gates sideways and rise on met2 beside it, the split gate
-    # on the left from its strap and the inner one on the right from its bar
     outer = gate_exit(cell, clock, "clk_p", riser)
     wire(cell, "met2", [center(outer), (riser, top)], 0.3)
     inner = bar_via(cell, 0.0, clock_y)
@@ -68,9 +64,8 @@ def draw(cell):
         label(cell, "met3", x, lower[1], net)
 
     # GROUND
-    # the spine passes outside the split gate straps of the data rows and carries on above
-    # the clock row, where the divider takes vss; the clock row's taps reach out past the
-    # row's end, where its wider strap leaves room for their via
+    # the spine stands clear of the data rows' split gate straps, and the clock row's taps
+    # reach past the row's end for their via, since its strap spans the whole row
     x = snap(track.extent[2] - 0.2)
     for rect in (track.body, hold.body):
         via(cell, x, center(rect)[1], "met1", "met3")
@@ -83,14 +78,14 @@ def draw(cell):
     label(cell, "met3", x, top, "vss")
 
     # DATA INPUTS
-    # d_p leaves its strap on the left and d_n its bar on the right, each drops beside the
-    # track row and comes in to the d column, so both carry about the same metal
+    # d_p leaves on the left and d_n on the right, so that both carry about the same metal
     column = snap(track.extent[2] + 0.65)
     strap = track.gates["d_p"]
     low = center(strap)[1]
     box(cell, "met1", -column - 0.245, strap[1], strap[0], strap[3])
     via(cell, -column, low, "met1", "met3")
-    wire(cell, "met3", [(-column, low), (-column, tracks["a"]), (D_COLUMN, tracks["a"]), (D_COLUMN, tracks["d"])], 0.3)
+    wire(cell, "met3", [(-column, low), (-column, tracks["a"]), (D_COLUMN, tracks["a"]),
+                        (D_COLUMN, tracks["d"])], 0.3)
     inner = bar_via(cell, 0.0, 0.0)
     low = center(inner)[1]
     wire(cell, "met2", [(0.0, low), (column, low)], 0.3)
@@ -104,10 +99,8 @@ def draw(cell):
     label(cell, "met3", D_COLUMN, tracks["c"], "d_n")
 
     # OUTPUTS
-    # q_p on the left and q_n on the right rise from the band past their track and hold
-    # buses, and the hold pair's gates cross over: the split q_p gate leaves left on its
-    # strap, the inner q_n gate right on met2. q_p lands on the q column across the band
-    # at b and a, q_n at c and d from the right.
+    # q_p rises on the left and q_n on the right, and the hold pair's gates cross over:
+    # the split q_p gate leaves left on its strap, the inner q_n gate right on met2
     for side, net in ((-1, "q_p"), (1, "q_n")):
         x = side * -riser
         for row in (track, hold):
@@ -126,8 +119,7 @@ def draw(cell):
     label(cell, "met2", Q_COLUMN, tracks["c"], "q_n")
 
     # LOADS
-    # bodies beside the rows, lower heads on the output risers level with the track row's
-    # buses, upper heads on one vdd bar on met4, which clears the rows' met3 risers
+    # the vdd bar is on met4 to pass over the tail risers and the spine
     res_y = snap(center(track.buses["q_n"])[1] + 1.08)
     heads = {}
     for side, net in ((-1, "q_p"), (1, "q_n")):
