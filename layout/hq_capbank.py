@@ -14,7 +14,7 @@ def capbank_bit(cell, bit, base):
     units = 2 ** bit
 
     # SWITCH
-    left, right = switch_pair(cell, y, 2 * units, 12.0, p, n, gate)
+    left, right, bands = switch_pair(cell, y, 2 * units, 12.0, p, n, gate)
 
     # MIM UNITS
     rows = 1 if units == 1 else 2
@@ -24,7 +24,7 @@ def capbank_bit(cell, bit, base):
     height = rows * UNIT + (rows - 1) * 1.0
     width = columns * UNIT + (columns - 1) * 1.0
     plates = {}
-    for side, net, tank, device in ((-1, p, "tank_p", left), (1, n, "tank_n", right)):
+    for side, net, band, device in ((-1, p, "left_low", left), (1, n, "right_low", right)):
         near, far = side * inner, side * (inner + width)
         plate = box(cell, "met3", near - side * 0.2, bottom - 0.2, far + side * 0.2,
                     max(bottom + height + 0.2, device.buses[net][3]))
@@ -33,14 +33,8 @@ def capbank_bit(cell, bit, base):
             for row in range(rows):
                 x0 = near + side * column * (UNIT + 1.0)
                 x0 = x0 if side > 0 else x0 - UNIT
-                mim(cell, x0, bottom + row * (UNIT + 1.0), UNIT, UNIT, plate=0)
-        plate_tap(cell, device, net, near - side * 0.2, side)
-
-        # top plates to the tank trunk, one strip a row
-        for row in range(rows):
-            middle = bottom + row * (UNIT + 1.0) + UNIT / 2
-            box(cell, "met4", near + side * 0.2, middle - 1.0, side * EDGE, middle + 1.0)
-            via(cell, side * EDGE, middle, "met3", "met4", 2, 4)
+                mim(cell, x0, bottom + row * (UNIT + 1.0), UNIT, UNIT, plate=0, up=True)
+        plate_tap(cell, bands[band], near - side * 0.2)
 
     # DRIVERS
     wide = 2 if bit >= 2 else 1
@@ -84,6 +78,7 @@ def capbank_bit(cell, bit, base):
     riser = bus[2] + 0.6
     via(cell, riser, center(bus)[1], "met2", "met3")
     via(cell, riser, center(right.gate)[1], "met1", "met3")
+    box(cell, "met1", right.gate[0], right.gate[1], max(right.gate[2], riser + 0.245), right.gate[3])
     wire(cell, "met3", [(riser, center(bus)[1]), (riser, center(right.gate)[1])], 0.4)
     bus = fourth.buses[gate]
     box(cell, "met2", bus[2], bus[1], bus[2] + 1.0, bus[3])
@@ -105,33 +100,46 @@ def capbank_bit(cell, bit, base):
     via(cell, -2.2, center(left.body)[1], "met1", "met3")
     wire(cell, "met3", [(-2.2, center(left.body)[1]), (-2.2, vss_y)], 0.4)
     via(cell, -2.2, vss_y, "met3", "met4")
-    return {"bottom": level - 1.0, "top": max(plates[-1][3], left.buses[n][3]), "vdd": vdd_y, "vss": vss_y}
+    return {"bottom": level - 1.0, "top": max(plates[-1][3], left.buses[n][3]), "vdd": vdd_y, "vss": vss_y,
+            "plate_bottom": bottom - 0.2}
 
 
 def draw(cell):
     bits = [capbank_bit(cell, bit, bit * SLICE) for bit in range(4)]
 
     # TRIM
-    # crossed pair: each unit's top plate goes to its own side and its bottom plate to the other
+    # crossed pair on the axis: each unit's top plate rises to its own side's sheet, and its
+    # bottom plate runs under the other side's sheet and rises to it there
     size = 3.3
     bottom = bits[-1]["top"] + 4.0
-    for side, tank, other in ((-1, "tank_p", "tank_n"), (1, "tank_n", "tank_p")):
+    for side, row in ((-1, bottom), (1, bottom + size + 1.7)):
         x0 = -1.5 - size if side < 0 else 1.5
-        unit = mim(cell, x0, bottom, size, size, plate=0.2)
-        middle = bottom + size / 2
-        box(cell, "met4", unit["top"][2] if side < 0 else unit["top"][0], middle - 1.0, side * EDGE, middle + 1.0)
-        via(cell, side * EDGE, middle, "met3", "met4", 2, 4)
-        # bottom plate leaves below the pair on the left and above it on the right
-        level = bottom - 2.2 if side < 0 else bottom + size + 2.2
-        edge = x0 + size / 2
-        wire(cell, "met3", [(edge, bottom + size / 2), (edge, level), (-side * EDGE, level)], 0.6)
-    top = bottom + size + 2.5
+        mim(cell, x0, row, size, size, plate=0.2, up=True)
+        far = -side * 6.0
+        box(cell, "met3", x0 + size / 2, row - 0.2, far, row + size + 0.2)
+        island = (-side * 2.0, row, far, row + size)
+        stack(cell, *island, "met3", "met5")
+    top = bottom + 2 * size + 1.7 + 0.5
 
-    # TRUNKS
-    low = bits[0]["bottom"] + 4.0
+    # TANK SHEETS
+    # met5 over every unit of a side, with the stacked trunk at its outer edge, fed at the middle.
+    # The trunk's met4 stops short of the supply tracks that cross under it.
+    low = bits[0]["plate_bottom"] - 0.3
+    middle = (low + top) / 2
+    crossings = sorted([bit["vdd"] for bit in bits] + [bit["vss"] for bit in bits])
     for side, tank in ((-1, "tank_p"), (1, "tank_n")):
-        wire(cell, "met3", [(side * EDGE, low), (side * EDGE, top)], 1.0)
-        label(cell, "met3", side * EDGE, top - 0.5, tank)
+        box(cell, "met5", side * 8.3, low, side * (EDGE + 1.0), top)
+        box(cell, "met5", side * 0.8, bottom - 0.5, side * (EDGE + 1.0), top)
+        box(cell, "met3", side * (EDGE - 1.0), low, side * (EDGE + 1.0), top)
+        start = low
+        for track in crossings + [top + 1.2]:
+            end = min(track - 1.2, top)
+            if end - start > 2.0:
+                stack(cell, side * (EDGE - 1.0), start, side * (EDGE + 1.0), end, "met3", "met5")
+            start = track + 1.2
+        label(cell, "met5", side * EDGE, middle, tank)
+
+    # SUPPLY TRUNKS
     supply = [bit["vdd"] for bit in bits] + [bit["vss"] for bit in bits]
     wire(cell, "met4", [(-EDGE - 2.0, min(supply)), (-EDGE - 2.0, max(supply))], 1.0)
     wire(cell, "met4", [(EDGE + 2.0, min(supply)), (EDGE + 2.0, max(supply))], 1.0)

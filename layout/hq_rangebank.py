@@ -5,23 +5,22 @@ from primitives import *
 
 def draw(cell):
     # SWITCH
-    left, right = switch_pair(cell, 0, 32, 12.0, "sp", "sn", "gate")
+    # each half's upper bus is its own side's node, below that side's plate
+    left, right, bands = switch_pair(cell, 0, 32, 12.0, "sn", "sp", "gate")
 
     # MIM PAIRS
     unit, length = 22.0, 24.8
-    bottom = 17.0
-    for side, x0, net in ((-1, -1.5 - unit, "tank_p"), (1, 1.5, "tank_n")):
+    bottom = 17.5
+    for side, x0, net, band in ((-1, -1.5 - unit, "tank_p", "left_up"), (1, 1.5, "tank_n", "right_up")):
         plate = box(cell, "met3", x0 - 0.2, bottom - 0.2, x0 + unit + 0.2, bottom + 2 * length + 1.2)
-        first = mim(cell, x0, bottom, unit, length, plate=0)
-        second = mim(cell, x0, bottom + length + 1.0, unit, length, plate=0)
+        first = mim(cell, x0, bottom, unit, length, plate=0, up=True)
+        second = mim(cell, x0, bottom + length + 1.0, unit, length, plate=0, up=True)
         box(cell, "met4", first["top"][0], first["top"][3], first["top"][2], second["top"][1])
-        label(cell, "met4", *center(first["top"]), net)
-        # plate reaches down over both buses of its half, with vias into the lower one only
-        device = left if side < 0 else right
-        own = "sp" if side < 0 else "sn"
-        outer = device.buses[own][0] + 0.4 if side < 0 else device.buses[own][2] - 0.4
-        box(cell, "met3", outer, device.buses[own][1], 2.0 * side, plate[1])
-        plate_tap(cell, device, own, outer, side)
+        box(cell, "met5", first["top"][0], first["top"][3], first["top"][2], second["top"][1])
+        label(cell, "met5", x0 + unit / 2, bottom + length + 0.5, net)
+        # plate reaches down to its own bus band
+        edge = bands[band][2] if side < 0 else bands[band][0]
+        box(cell, "met3", plate[0] if side < 0 else edge, bands[band][1], edge if side < 0 else plate[2], plate[1])
 
     # DRIVERS
     base = -9.5

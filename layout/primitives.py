@@ -22,6 +22,8 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "via4": (71, 44),
+    "met5": (72, 20),
     "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
@@ -35,9 +37,10 @@ LABELS = {
     "met2": (69, 5),
     "met3": (70, 5),
     "met4": (71, 5),
+    "met5": (72, 5),
 }
 
-METALS = ["li", "met1", "met2", "met3", "met4"]
+METALS = ["li", "met1", "met2", "met3", "met4", "met5"]
 
 # cut: size, space, enclosure by the metal below, enclosure by the metal above
 CUTS = {
@@ -46,11 +49,13 @@ CUTS = {
     "via1": (0.15, 0.17, 0.085, 0.085),
     "via2": (0.20, 0.20, 0.085, 0.085),
     "via3": (0.20, 0.20, 0.09, 0.09),
+    "via4": (0.80, 0.80, 0.19, 0.31),
 }
 CUT_BETWEEN = {("li", "met1"): "mcon", ("met1", "met2"): "via1",
-               ("met2", "met3"): "via2", ("met3", "met4"): "via3"}
+               ("met2", "met3"): "via2", ("met3", "met4"): "via3",
+               ("met4", "met5"): "via4"}
 
-WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
 
 LAYOUT = db.Layout()
 LAYOUT.dbu = 0.001
@@ -181,7 +186,8 @@ def alternate(source, drain, fingers):
 
 
 def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=None, well=True,
-        top_tap=None, labels=False, gates=None):
+        top_tap=None, labels=False, gates=None,
+        end_poly=False):
     """Multi-finger nfet_01v8 or pfet_01v8 with its diffusion's lower left corner at (x, y).
 
     nets names every source or drain strip from left to right, so the device has
@@ -306,6 +312,11 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
     device.body = box(cell, "met1", x, tap_li[1] - 0.03, tap_right, tap_li[3] + 0.03)
 
     # DUMMY GATES
+    # end_poly draws a floating poly line beyond each end of the diffusion instead. A dummy shorted on
+    # every terminal is extracted as a device that carries its node's whole junction area again.
+    if end_poly:
+        for left in (x - 0.075 - l, right + 0.075):
+            box(cell, "poly", left, bar_bottom, left + l, y + width + 0.13)
     # each dummy gate is tied through a pad on its outer side to its own outer strip, so the
     # dummy is shorted on every terminal but the body and drops out of LVS
     for left, role in zip(gate_lefts, roles):
@@ -356,17 +367,33 @@ def mos(cell, x, y, kind, w, l, nets, gate, body, dummy=False, bus=0.5, order=No
 
 # MIM CAPACITOR
 
-def mim(cell, x, y, w, l, plate=0.2):
+def mim(cell, x, y, w, l, plate=0.2, up=False):
     """cap_mim_m3_1 of w by l with its lower left corner at (x, y).
 
     The top plate is contacted to met4, which is returned. The met3 bottom plate is
     drawn around the capm by plate, and a caller that joins several units draws one
-    larger met3 plate instead (plate=0)."""
+    larger met3 plate instead (plate=0). With up, the top plate is also contacted
+    through via4 to a met5 plate of its own size, for a met5 trunk above it."""
     capm = box(cell, "capm", x, y, x + w, y + l)
     if plate:
         box(cell, "met3", x - plate, y - plate, x + w + plate, y + l + plate)
-    cuts(cell, "via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3)
     top = box(cell, "met4", x + 0.2, y + 0.2, x + w - 0.2, y + l - 0.2)
+    if not up:
+        cuts(cell, "via3", x + 0.3, y + 0.3, x + w - 0.3, y + l - 0.3)
+        return {"capm": capm, "top": top}
+
+    # Magic cannot stack via4 on the capm contacts, so the via4 rows sit in bands kept clear of via3
+    size = CUTS["via4"][0]
+    rows = max(1, int((l - 0.4) // 4.0))
+    bands = [snap(y + l * (i + 0.5) / rows) for i in range(rows)]
+    edges = [y + 0.3] + [edge for middle in bands for edge in (middle - size / 2 - 0.35, middle + size / 2 + 0.35)]
+    edges.append(y + l - 0.3)
+    for low, high in zip(edges[0::2], edges[1::2]):
+        cuts(cell, "via3", x + 0.3, low, x + w - 0.3, high)
+    margin = CUTS["via4"][3]
+    for middle in bands:
+        cuts(cell, "via4", top[0] + margin, middle - size / 2, top[2] - margin, middle + size / 2)
+    box(cell, "met5", *top)
     return {"capm": capm, "top": top}
 
 
@@ -488,48 +515,60 @@ def end_tie(cell, low, x, bus):
 
 # BANK SWITCHES
 
-def switch_pair(cell, y, fingers, finger_w, p, n, gate):
+def switch_pair(cell, y, fingers, finger_w, p, n, gate, bus=1.5, gap=1.5):
     """Bank switch between the nodes p and n, as two mirrored halves about x = 0.
 
-    Each half has fingers fingers of finger_w and a dummy at each end. Its lower
-    bus is its own side's node (p on the left) and the upper buses cross over at
-    the axis. Returns both halves."""
+    Each half has fingers fingers of finger_w, with floating end poly instead of
+    dummy devices. Its lower bus is p on the left and n on the right, and its upper
+    bus the other node. Every bus is tapped along its length by via2 into a met3
+    band over it. The left lower band crosses the axis in met3 into the right upper
+    band, and the left upper band reaches the right lower band through a met4 bridge
+    over the axis, so each node is one wide sheet across both halves. Returns both
+    halves and the four bands by name (left_low, left_up, right_low, right_up)."""
     left_nets = alternate(n, p, fingers)
     right_nets = alternate(p, n, fingers)
-    strips = len(left_nets) + 2
+    strips = len(left_nets)
     span = strips * SD + (strips - 1) * 0.15
-    left = mos(cell, -1.5 - span, y, "nfet", fingers * finger_w, 0.15, left_nets, gate, "vss",
-               dummy=True, bus=1.0, order=[p, n], labels=True)
-    right = mos(cell, 1.5, y, "nfet", fingers * finger_w, 0.15, right_nets, gate, "vss",
-                dummy=True, bus=1.0, order=[n, p], labels=True)
+    left = mos(cell, -gap - span, y, "nfet", fingers * finger_w, 0.15, left_nets, gate, "vss",
+               bus=bus, order=[p, n], labels=True, end_poly=True)
+    right = mos(cell, gap, y, "nfet", fingers * finger_w, 0.15, right_nets, gate, "vss",
+                bus=bus, order=[n, p], labels=True, end_poly=True)
     box(cell, "met1", left.gate[2], left.gate[1], right.gate[0], left.gate[3])
     box(cell, "met1", left.body[2], left.body[1], right.body[0], left.body[3])
 
-    # BUS CROSSOVER
-    low = left.buses[p]
-    high = left.buses[n]
-    box(cell, "met2", low[2], low[1], 0.3, low[3])
-    box(cell, "met2", -0.2, low[1], 0.3, high[3])
-    box(cell, "met2", -0.2, high[1], right.buses[p][0], high[3])
-    box(cell, "met2", high[2], high[1], -0.8, high[3])
-    box(cell, "met2", 0.8, low[1], right.buses[n][0], low[3])
-    cross_high = center((-1.4, high[1], -0.8, high[3]))
-    cross_low = center((0.8, low[1], 1.4, low[3]))
-    via(cell, cross_high[0], cross_high[1], "met2", "met3")
-    via(cell, cross_low[0], cross_low[1], "met2", "met3")
-    wire(cell, "met3", [cross_high, (cross_low[0], cross_high[1]), cross_low], 0.4)
-    return left, right
+    # BUS TAPS
+    # bands keep 0.4 um from the other node's met3, the rule beside a wide plate
+    low, high = left.buses[p], left.buses[n]
+    outer_left, outer_right = low[0], right.buses[n][2]
+    bands = {
+        "left_low": box(cell, "met3", outer_left, low[1], -gap + 0.1, low[3]),
+        "left_up": box(cell, "met3", outer_left, high[1] + 0.1, -gap - 0.3, high[3]),
+        "right_low": box(cell, "met3", gap + 0.3, low[1], outer_right, low[3]),
+        "right_up": box(cell, "met3", gap - 0.1, high[1] + 0.1, outer_right, high[3]),
+    }
+    margin = CUTS["via2"][2]
+    for rect, name in ((low, "left_low"), (high, "left_up"), (right.buses[n], "right_low"),
+                       (right.buses[p], "right_up")):
+        band = bands[name]
+        cuts(cell, "via2", max(rect[0], band[0]) + margin, max(rect[1], band[1]) + margin,
+             min(rect[2], band[2]) - margin, rect[3] - margin)
+
+    # CROSSING
+    # p stays on met3 through the axis; n rises to a met4 bridge over it
+    box(cell, "met3", -gap + 0.1, low[1], gap - 0.1, high[3])
+    box(cell, "met4", outer_left, high[1], -gap, high[3])
+    box(cell, "met4", -gap, low[1], gap, high[3])
+    box(cell, "met4", gap, low[1], outer_right, low[3])
+    margin = CUTS["via3"][2]
+    for name in ("left_up", "right_low"):
+        rect = bands[name]
+        cuts(cell, "via3", rect[0] + margin, rect[1] + margin, rect[2] - margin, rect[3] - margin)
+    return left, right, bands
 
 
-def plate_tap(cell, device, net, plate_edge, side):
-    """met3 from a bottom plate's inner edge over a switch half's buses, with vias into its own bus."""
-    bus = device.buses[net]
-    others = [rect for other, rect in device.buses.items() if other != net]
-    top = max([bus[3]] + [rect[3] for rect in others])
-    inner = -2.0 if side < 0 else 2.0
-    box(cell, "met3", plate_edge, bus[1], inner, top)
-    start = bus[0] + 0.4 if side < 0 else bus[2] - 0.4
-    cuts(cell, "via2", min(start, inner) + 0.085, bus[1] + 0.085, max(start, inner) - 0.085, bus[3] - 0.085)
+def plate_tap(cell, band, plate_edge):
+    """met3 from a bottom plate's edge along a switch band, over the band's height."""
+    return box(cell, "met3", plate_edge, band[1], band[0] if plate_edge < band[0] else band[2], band[3])
 
 
 # HIERARCHY
