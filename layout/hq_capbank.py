@@ -6,6 +6,7 @@ from primitives import *
 UNIT = 8.4           # bank MIM unit, 0.15 pF
 SLICE = 34.5         # bank bit pitch
 EDGE = 50.0          # tank trunks; supply trunks 2 um further out
+CAP = 1.5            # switch node strips above the buses, clear of the next bit's drivers
 
 
 def capbank_bit(cell, bit, base):
@@ -14,7 +15,7 @@ def capbank_bit(cell, bit, base):
     units = 2 ** bit
 
     # SWITCH
-    left, right, bands = switch_pair(cell, y, 2 * units, 12.0, p, n, gate)
+    left, right, bands = switch_pair(cell, y, 2 * units, 12.0, p, n, gate, cap=CAP)
 
     # MIM UNITS
     rows = 1 if units == 1 else 2
@@ -100,7 +101,7 @@ def capbank_bit(cell, bit, base):
     via(cell, -2.2, center(left.body)[1], "met1", "met3")
     wire(cell, "met3", [(-2.2, center(left.body)[1]), (-2.2, vss_y)], 0.4)
     via(cell, -2.2, vss_y, "met3", "met4")
-    return {"bottom": level - 1.0, "top": max(plates[-1][3], left.buses[n][3]), "vdd": vdd_y, "vss": vss_y,
+    return {"bottom": level - 1.0, "top": max(plates[-1][3], left.buses[n][3] + CAP), "vdd": vdd_y, "vss": vss_y,
             "plate_bottom": bottom - 0.2}
 
 

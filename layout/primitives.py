@@ -515,7 +515,7 @@ def end_tie(cell, low, x, bus):
 
 # BANK SWITCHES
 
-def switch_pair(cell, y, fingers, finger_w, p, n, gate, bus=1.5, gap=1.5):
+def switch_pair(cell, y, fingers, finger_w, p, n, gate, bus=1.5, gap=1.5, cap=0.0):
     """Bank switch between the nodes p and n, as two mirrored halves about x = 0.
 
     Each half has fingers fingers of finger_w, with floating end poly instead of
@@ -523,7 +523,9 @@ def switch_pair(cell, y, fingers, finger_w, p, n, gate, bus=1.5, gap=1.5):
     bus the other node. Every bus is tapped along its length by via2 into a met3
     band over it. The left lower band crosses the axis in met3 into the right upper
     band, and the left upper band reaches the right lower band through a met4 bridge
-    over the axis, so each node is one wide sheet across both halves. Returns both
+    over the axis. Each half's diffusion is covered by a met3 sheet of its lower bus's
+    node, the right one under the met4 as well, and cap adds a met3 and a met4 strip of
+    that height above the buses, so each node spreads over both halves. Returns both
     halves and the four bands by name (left_low, left_up, right_low, right_up)."""
     left_nets = alternate(n, p, fingers)
     right_nets = alternate(p, n, fingers)
@@ -546,23 +548,39 @@ def switch_pair(cell, y, fingers, finger_w, p, n, gate, bus=1.5, gap=1.5):
         "right_low": box(cell, "met3", gap + 0.3, low[1], outer_right, low[3]),
         "right_up": box(cell, "met3", gap - 0.1, high[1] + 0.1, outer_right, high[3]),
     }
-    margin = CUTS["via2"][2]
-    for rect, name in ((low, "left_low"), (high, "left_up"), (right.buses[n], "right_low"),
-                       (right.buses[p], "right_up")):
+    # Magic extracts a merged array of cuts as one node, so the cuts stand in separate
+    # columns, one over every strip, and each strip reaches the met3 above it directly
+    def columns(cut, device, rect, bottom, top):
+        margin = CUTS[cut][2]
+        size = CUTS[cut][0]
+        for x, _ in device.strips:
+            if rect[0] + margin <= x - size / 2 and x + size / 2 <= rect[2] - margin:
+                cuts(cell, cut, x - size / 2, bottom + margin, x + size / 2, top - margin)
+
+    for device, rect, name in ((left, low, "left_low"), (left, high, "left_up"),
+                               (right, right.buses[n], "right_low"), (right, right.buses[p], "right_up")):
         band = bands[name]
-        cuts(cell, "via2", max(rect[0], band[0]) + margin, max(rect[1], band[1]) + margin,
-             min(rect[2], band[2]) - margin, rect[3] - margin)
+        columns("via2", device, band, max(rect[1], band[1]), rect[3])
+
+    # SHEETS
+    sheet = y + 0.4
+    box(cell, "met3", outer_left, sheet, -gap + 0.1, low[1])
+    right_sheet = box(cell, "met3", gap + 0.3, sheet, outer_right, low[1])
+    box(cell, "met4", gap + 0.3, sheet, outer_right, low[1])
+    columns("via3", right, right_sheet, right_sheet[1], low[3])
 
     # CROSSING
     # p stays on met3 through the axis; n rises to a met4 bridge over it
-    box(cell, "met3", -gap + 0.1, low[1], gap - 0.1, high[3])
-    box(cell, "met4", outer_left, high[1], -gap, high[3])
-    box(cell, "met4", -gap, low[1], gap, high[3])
+    top = high[3] + cap
+    box(cell, "met3", -gap + 0.1, low[1], gap - 0.1, top)
+    box(cell, "met4", outer_left, high[1] + 0.1, -gap, top)
+    box(cell, "met4", -gap, low[1], gap, top)
     box(cell, "met4", gap, low[1], outer_right, low[3])
-    margin = CUTS["via3"][2]
-    for name in ("left_up", "right_low"):
-        rect = bands[name]
-        cuts(cell, "via3", rect[0] + margin, rect[1] + margin, rect[2] - margin, rect[3] - margin)
+    if cap:
+        box(cell, "met3", outer_left, high[3] + 0.4, outer_right, top)
+        box(cell, "met3", gap - 0.1, high[3], outer_right, top)
+        box(cell, "met4", outer_left, high[3], outer_right, top)
+    columns("via3", left, bands["left_up"], bands["left_up"][1], bands["left_up"][3])
     return left, right, bands
 
 
