@@ -115,8 +115,13 @@ def draw(cell):
     bottom = bits[-1]["top"] + 4.0
     for side, row in ((-1, bottom), (1, bottom + size + 1.7)):
         x0 = -1.5 - size if side < 0 else 1.5
-        mim(cell, x0, row, size, size, plate=0.2, up=True)
-        far = -side * 6.0
+        unit = mim(cell, x0, row, size, size, plate=0.2)
+        # the unit is too small for its own via4, so its top plate reaches out to them
+        outer = unit["top"][0] if side < 0 else unit["top"][2]
+        box(cell, "met4", outer, unit["top"][1], side * 5.2, unit["top"][3])
+        low, high = (unit["top"][1], row + 4.5) if side < 0 else (row - 1.2, unit["top"][3])
+        stack(cell, side * 5.2, low, side * 10.8, high, "met4", "met5")
+        far = -side * 10.0
         box(cell, "met3", x0 + size / 2, row - 0.2, far, row + size + 0.2)
         island = (-side * 2.0, row, far, row + size)
         stack(cell, *island, "met3", "met5")

@@ -384,7 +384,7 @@ def mim(cell, x, y, w, l, plate=0.2, up=False):
 
     # Magic cannot stack via4 on the capm contacts, so the via4 rows sit in bands kept clear of via3
     size = CUTS["via4"][0]
-    rows = max(1, int((l - 0.4) // 4.0))
+    rows = max(1, int((l - 0.4) // 2.6))
     bands = [snap(y + l * (i + 0.5) / rows) for i in range(rows)]
     edges = [y + 0.3] + [edge for middle in bands for edge in (middle - size / 2 - 0.35, middle + size / 2 + 0.35)]
     edges.append(y + l - 0.3)
