@@ -25,6 +25,7 @@ xc0p tank_p s0p sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 xc0n tank_n s0n sky130_fd_pr__cap_mim_m3_1 w=8.4 l=8.4
 * one switch across the pair sees half its resistance per side and no differential gate swing
 * two halves with drain and source swapped keep both sides alike, and 48 um gives Q near 100
+* 12 um fingers, 2.0 kohm of gate each as extracted, which carries no tank current since each finger's ends swing in antiphase
 xs0a s0p g0 s0n vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
 xs0b s0n g0 s0p vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16
 * about 23 kohm, a light load on an off node

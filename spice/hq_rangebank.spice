@@ -14,6 +14,7 @@ xcp2 tank_p sp sky130_fd_pr__cap_mim_m3_1 w=22 l=24.8
 xcn1 tank_n sn sky130_fd_pr__cap_mim_m3_1 w=22 l=24.8
 xcn2 tank_n sn sky130_fd_pr__cap_mim_m3_1 w=22 l=24.8
 * 768 um across the pair gives Q near 100 at 1.86 GHz
+* 12 um fingers, 2.0 kohm of gate each as extracted, which carries no tank current since each finger's ends swing in antiphase
 xsa sp gate sn vss sky130_fd_pr__nfet_01v8 w=384 l=0.15 nf=32 ad=55.68 as=59.16 pd=9.28 ps=33.86
 xsb sn gate sp vss sky130_fd_pr__nfet_01v8 w=384 l=0.15 nf=32 ad=55.68 as=59.16 pd=9.28 ps=33.86
 * about 23 kohm, a light load on an off node
