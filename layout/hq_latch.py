@@ -33,12 +33,12 @@ def pad(cell, layer, x, y):
 
 
 def draw(cell):
-    # fingers of 2.75 um on the data and 3.15 um on the clock keep every gate pole above 29 GHz
+    # fingers of 2.75 um on the data and 3.75 um on the clock keep every gate pole above 29 GHz
     track = pair(cell, 0.0, 8, 2.75, "st", "d_p", "d_n", "q_n", "q_p")
     hold_y = snap(max(bus[3] for bus in track.buses.values()) + 1.5)
     hold = pair(cell, hold_y, 8, 2.75, "sh", "q_p", "q_n", "q_n", "q_p")
     clock_y = snap(max(bus[3] for bus in hold.buses.values()) + 1.5)
-    clock = pair(cell, clock_y, 16, 3.15, "vss", "clk_p", "clk_n", "st", "sh")
+    clock = pair(cell, clock_y, 12, 3.75, "vss", "clk_p", "clk_n", "st", "sh")
     edge = clock.extent[0]
     riser = snap(edge - 1.0)
     top = snap(max(bus[3] for bus in clock.buses.values()) + 1.0)
