@@ -26,7 +26,7 @@ class Case:
 
 
 CASES = [
-    Case("top", "hunter_quad", "top", "tt,ss_cold", ["range=0,1"], minutes=90),
+    Case("top", "hunter_quad", "top", "tt,ss_cold", ["range=0,1"], minutes=75),
     Case("stress_floor", "hunter_quad", "stress", "ss_cold", ["range=0", "code=0", "vc=1.5"], minutes=30),
     Case("stress_peak", "hunter_quad", "stress", "ff_hot", ["range=1", "code=15", "vc=0.3"], minutes=30),
     Case("capbank", "hq_capbank", "capbank", "tt,ss_cold,ff_hot", minutes=15),
