@@ -4,6 +4,8 @@ import sys
 
 import numpy as np
 
+from hunter_quad.merge import number
+
 TERMINALS = {"d": 0, "g": 1, "s": 2, "b": 3}
 
 
@@ -26,7 +28,7 @@ def parse(text):
         elif head.startswith("r"):
             if len(words) < 4:
                 raise ValueError(f"resistor without a value: {line}")
-            resistors.append((words[1], words[2], float(words[3])))
+            resistors.append((words[1], words[2], number(words[3])))
         elif head.startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
             if len(nodes) < 2:
