@@ -15,7 +15,7 @@ BIAS_ROW = [
     ("xmdio", "nfet", 10, 1.0, alternate("sdio", "ibias", 2), "ibias", "vss"),
     ("xmpgn", "nfet", 40, 0.15, alternate("nbias", "ibias", 4), "en", "vss"),
     ("xmta", "nfet", 12.8, 1.0, alternate("vss", "pref", 2), "nbias", "vss"),
-    ("xmtb", "nfet", 3.0, 1.0, ["vss", "prb"], "nbias", "vss"),
+    ("xmtb", "nfet", 4.0, 1.0, ["vss", "prb"], "nbias", "vss"),
     ("xmtbs", "nfet", 6, 0.15, alternate("prb", "pref", 2), "r0en", "vss"),
     ("xmc0", "nfet", 0.56, 1.0, ["vss", "pc0"], "nbias", "vss"),
     ("xmc0s", "nfet", 1, 0.15, ["pc0", "pref"], "code0", "vss"),

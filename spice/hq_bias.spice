@@ -27,11 +27,11 @@ xmoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=4.
 
 * VCO TAIL REFERENCE
 * The reference rises with the bank code, so the tank amplitude holds as the inductor's Rp falls with frequency.
-* nbias legs at about 10 uA per um: 128 uA always, 30 uA more in range 0, 5.6 uA per code step
+* nbias legs at about 10 uA per um: 128 uA always, 40 uA more in range 0, 5.6 uA per code step
 * Every code and range leg is one finger. In 0.6 um fingers the code legs varied 1.6 times from
 * ss_cold to ff_hot against 1.2 times for the fixed leg, which widened the spread at code 15.
 xmta pref nbias vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2 ad=1.86 as=3.71 pd=0.58 ps=13.96
-xmtb prb nbias vss vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=3.58 ps=3.58
+xmtb prb nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 xmtbs pref r0en prb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 * each code switch sits at its leg's drain and drops a few mV at most
 xmc0 pc0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=1 ad=0.16 as=0.16 pd=1.14 ps=1.14
