@@ -156,3 +156,103 @@ A review of the landed design, with the leaves drawn, gave nine cases (R4.1 to R
      - minor
      - The tuning post step prints a figure only from waveforms that swing 300 mV per side with amplitude and period within 2% from one period to the next.
      - ``measure.steady_amplitude`` and ``tests/test_tuning.py`` (steady, ring-down, small, garbled and missing cases), and the tuning bench, which applies it to every waveform it writes.
+
+Cases from the reviews of the resistance work
+---------------------------------------------
+
+The rows below complete R4 and R5, and add the review of the drawn leaves with their resistance extracted (R6.1, R6.2) and of the resistance budget (R7.1 to R7.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R4.1
+     - At ff, -40 C and 1.98 V with low passives, range 1, code 15, vctrl 0.3 V, the positive tank peak reaches 604.6 mV against 550 mV. No corner or crossing ran cold at high supply.
+     - major
+     - A supply-regulated tail, with the stress rows also run at -40 C at every corner and a crossing at ff, -40 C and 1.98 V. Not built yet.
+     - Nothing yet. The regulated tail stands in ``signoff/pending`` under not built.
+   * - R4.2
+     - Pair gates, varactor gates and bank trunks carry resistance that the capacitance-only extraction cannot see. Lumped at the leaf ports, they took the floor case from 328 mV to 126 mV.
+     - major
+     - A resistance budget met by construction, with a hand table. The check moved from lumped resistors to Magic's resistance extraction (see R6.1).
+     - The layout notes' table, and ``make rc`` (see R6.1).
+   * - R4.3
+     - The latch's d and q ports made one leg of the crossed master-to-slave link about 15 um longer than the other.
+     - moderate
+     - The latch's ports moved onto a band of link tracks, and hq_divider is drawn with both links straight and equal.
+     - Row ``iq_systematic`` of ``signoff/hq_divider.toml``, no mismatch, 0.2 degree at every corner at 2.1 and 2.5 GHz.
+   * - R4.4
+     - Shorted dummies at the ends of the bank switch rows carried the whole switch node's junction area a second time (range bank: 121.8 um2).
+     - moderate
+     - The bank switch rows end in floating poly lines instead. The range bank's switch node now reads 114.8 um2, the drawn strips.
+     - The layout notes, from ``signoff extract`` of both banks. The bands are not re-centred yet (see failures).
+   * - R4.8
+     - The phase noise estimate leaves out the tail's low-frequency noise through the frequency's sensitivity to tail current.
+     - minor
+     - The model adds the tail's term with the supply-regulated tail. Not built yet.
+     - Nothing yet; listed with the regulated tail in ``signoff/pending``.
+   * - R5.1
+     - A reference of ibias times poly would put the regulator in dropout at ss_cold.
+     - major
+     - A replica reference for the regulated tail. Not built yet.
+     - Nothing yet; the regulated tail is in ``signoff/pending``.
+   * - R5.2
+     - A third range's off segment would pull range 1's top from 2.94 to about 2.76 GHz.
+     - major
+     - Off residue budgeted at 0.15 pF a side and codes re-centred. Not built yet.
+     - Nothing yet; the third range is in ``signoff/pending``.
+   * - R5.3
+     - With the first resistance budgets, the amplitude floor falls under 300 mV.
+     - major
+     - Tank bus 0.02 ohm a side, the reference diode tapped at the tail's mean source, and about 10% more tail. The tank bus and the tail reference move are not built yet.
+     - ``make rc`` on the drawn leaves; the rest is in ``signoff/pending``.
+   * - R5.4
+     - The bench list outgrows CI's CPU budget.
+     - major
+     - The tank cells sign off on merged extractions (identical parallel fingers as one device of m), which are exact and about five times faster. Every bench keeps its full case list.
+     - CI's printed CPU time and the bench table in the README.
+   * - R5.5
+     - No rail can host the varactor well.
+     - minor
+     - The well stays at vdd.
+     - The pushing split of the regulated tail, not built yet.
+   * - R6.1
+     - With resistance extracted on the tank cells, the VCO does not start within the whole-circuit bench's 80 ns at tt or ss_cold.
+     - critical
+     - The pair in 3 um fingers and the varactor in 2 um fingers, both contacted at both ends, and the bank plates and switch buses on stacked sheets.
+     - ``make rc`` (top at tt and ss_cold in both ranges, the stress floor and peak cases) and ``make rc-split``, recorded in the datasheet.
+   * - R6.2
+     - With resistance extracted on the divider and buffers, the divider loses its ratio at 2.9 GHz and at 2.5 GHz at ss_cold.
+     - major
+     - Every finger on the clock and data paths and the buffer inputs has its extracted gate pole above 29 GHz.
+     - ``make rc`` (divider at 2.1, 2.5 and 2.9 GHz at ss_cold and ff_hot).
+   * - R7.1
+     - Both-end contacts triple what the extractor reads against the distributed value, so a layout sized by the distributed formula reads over budget.
+     - major
+     - Every row of the hand table is written as Magic reads it (R/4 for both ends, R/2 for one end, 152 ohm a contact cut).
+     - The layout notes' table, against the extracted figures beside it.
+   * - R7.2
+     - The gate rows left out the contacts and the varactor's source-drain straps.
+     - major
+     - The contacts are in every gate row. The varactor's straps are drawn as met2 risers, and their resistance between the two halves is not computed yet.
+     - The layout notes' table; ``make rc``.
+   * - R7.3
+     - Magic's resistance extraction reads nominal contact and via values at every corner.
+     - major
+     - The bank straps are also computed by hand at Magic's high-end values. They miss their row at nominal already.
+     - The layout notes' table; the bank Q rows in ``make rc``; ``signoff/pending``.
+   * - R7.4
+     - Shorter fingers take CI past its time budget.
+     - major
+     - See R5.4. The extracted device count went from 794 to 1794.
+     - CI's printed CPU time and the README's bench table.
+   * - R7.5
+     - The tank bus row could not be met within its capacitance.
+     - major
+     - Budgeted as its tapped currents see it. The tank bus belongs to hq_tank, which is not drawn yet.
+     - Nothing yet; hq_tank is in ``signoff/pending``.

@@ -95,6 +95,17 @@ R4 took 1607 s (26.8 min) of wall time on the 8-core build machine with nothing 
 
 The band-select logic changed after R4: start is now a level held until done, and the testbench checks every window's count against its exact length and the decision against the measured counts. Its rows come from run B1, `signoff sim signoff/hunter_quad.toml band_select` on commit 78ce74f (31 s of CPU), and the flow's from run F1, `signoff sim signoff/hunter_quad.toml flow` on the same RTL (0 routing violations, 4 min 54 s of CPU). The tuning post step now prints a figure only from a tank that swings 300 mV per side with its amplitude and period steady within 2% from one period to the next, measured from 6 ns.
 
+## Set-up
+
+We build on a Linux machine that has the sign-off command `signoff`, ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts, with the SKY130 PDK under `$PDK_ROOT`, the flow under `$FLOW_HOME` and `PYTHON_EXE` naming a Python that has the klayout module. `.ci/run` checks each of these and installs Icarus, make, patch and git from the distribution when they are missing. The Python packages come from requirements.txt into build/venv.
+
+```
+make sim        # the whole circuit at tt in both ranges, side by side
+bash .ci/run    # everything CI runs; see the times below
+```
+
+Each of the two runs of `make sim` took about 2 min of CPU (signoff sim of the top bench at tt, commit 75711b5). `make sim` prints each range's figures (iq_deg near 90, tank_mv, swing_mvpp, power_mw) and the rows they meet. `.ci/run` prints each configuration's checks, ending with its verdict line, then its wall and CPU time and the pending list.
+
 ## Use
 
 ```

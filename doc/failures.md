@@ -148,3 +148,11 @@ The model's VCO tables were not yet in this tree, so every bench run below used 
 
 - **Pair capacitance bends with the amplitude.** The first cut fitted the pair's capacitance and fundamental current at two drive amplitudes and interpolated linearly between them. It put 0.797 pF per side on the pair at range 1, code 8, and the model ran 0.57% below the transistors there (signoff sim of the model bench at tt, first cut on commit 0cc5e9d). Hand runs of a driven core deck like the bench's, at code 8, showed why: the pair's large-signal capacitance is least near 0.44 V per side and rises on both sides (0.789, 0.763, 0.796 and 0.864 pF at 0.34, 0.44, 0.54 and 0.64 V at tt). The bench now drives the pair at four amplitudes, from 0.28 to 0.52 V at the source, and the model interpolates piecewise between them. The error at the centre code is then 0.34% in range 1 and 0.18% in range 0 at tt, and no more than that at ss_cold and ff_hot (make table, commit 6f42428).
 - **I/Q offsets without the short-channel factor.** The first I/Q estimate took each threshold spread straight from the kit's matching constant and gave a sigma of 0.185 deg at tt. The kit's nfet_01v8 model multiplies the whole threshold shift, random part included, by a factor of the finger's width and length, about 1.42 at 0.15 um. With that factor the estimate is 0.255 deg at tt (make table, commit 6f42428), against a sigma of 0.317 deg from 30 samples of the iq bench at 2.5 GHz on commit d6ba9e5, before the divider leaves were drawn (see Divider and buffers). The estimate leaves out the hold pairs and any systematic term.
+
+## Resistance
+
+- **The VCO did not start with its resistance extracted.** With Magic's resistance extraction on the tank cells, the whole circuit at tt and ss_cold in both ranges swung 0.1 to 0.2 mV at the end of the top bench's 80 ns (review run R6.1 on commit 55a7df0). Each 15 um pair finger was contacted at one end, and its gate node lay about 2.5 kohm from the tank port, 83 ohm a device with all fingers tied. Each 10 um varactor finger lay about 1.7 kohm away, and the bank MIMs up to 7.2 ohm. On the stress case at ss_cold, range 0, code 14 and vctrl 0.3 V, with resistance on one cell at a time, the tank fell from 367.6 mV to 178.6 mV with the core, 343.3 mV with the varactor, 301.1 mV with the capacitor bank, 310.2 mV with the range bank, 352.2 mV with the latches, and stayed at 367.7 and 367.3 mV with the coupler and the buffers (`make rc-split` on commit 244476a, whose circuits are those of 55a7df0). The pair is now drawn in 3 um fingers and the varactor in 2 um fingers, both contacted at both ends (1.92 ohm a device and 0.68 ohm a side as extracted). The bank switch buses are tapped into met3 and met4 sheets, and the bank plates sit under met5 sheets fed at their middle.
+- **The divider lost its ratio with its resistance extracted.** The latch's 11.25 um clock fingers had their extracted gate pole near 4 GHz, and at 2.9 GHz and 0.225 V a side the outputs swung 360.1 mVpp at ss_cold and 298.6 mVpp at ff_hot, so no ratio was printed (review run R6.2 on commit 55a7df0). Every finger on the clock and data paths and the buffer inputs now has its extracted gate pole above 29 GHz (3.75 um clock fingers, 2.75 um data fingers, 3 um buffer input fingers).
+- **Bank Q with resistance still under 50.** After the redraw the capacitor bank's Q at code 15 with resistance extracted is 34.1 at ss_cold (12.9 at tt before) and the range bank's 30.7 (14.7 at ss_cold before), against 68.3 and 67.3 at tt with capacitance only. The switch straps read 0.28 to 0.47 of each switch's on-resistance per side against 0.1. Three attempts were made: tapped buses and a new crossover at the axis (bit 3 at 0.47 of its on-resistance), met3 and met4 sheets over each switch half (0.42), and one via column a strip (0.41, the figures above). Magic reads the licon to n+ diffusion at 185 ohm a cut, which alone costs about 0.19 of the on-resistance for any finger width. Meeting the row needs about 1.5 times the switch width, which adds off residue to the tank, and that change is not made.
+- **Extraction slowed the tank benches by 3.5 times.** The short fingers took the whole circuit from 794 to 1794 extracted devices, and the top bench at tt went from 223 s to 766 s of CPU. CI would have needed well over its 180 CPU-minutes. The four tank cells now sign off on their extraction with identical parallel fingers merged into one device of m fingers, which gives the same figures in a fifth of the time (see the layout notes).
+- **The bands moved down after the redraw.** The pair's and varactor's gate sheets and risers added about 390 fF of wiring to each tank node, and the best codes at tt fell from 8 and 8 to 3 and 4 (tuning bench at tt, commit 75711b5). The tuning rows still hold, and the bands are not re-centred yet.
