@@ -239,7 +239,7 @@ The rows below complete R4 and R5, and add the review of the drawn leaves with t
    * - R7.2
      - The gate rows left out the contacts and the varactor's source-drain straps.
      - major
-     - The contacts are in every gate row. The varactor's straps are drawn as met2 risers, and their resistance between the two halves is not computed yet.
+     - The contacts are in every gate row. The varactor's halves are 0.58 ohm apart through their straps, so a side reads 0.97 ohm with its gate.
      - The layout notes' table; ``make rc``.
    * - R7.3
      - Magic's resistance extraction reads nominal contact and via values at every corner.

@@ -30,70 +30,80 @@ The VCO tail reference follows both the range pin and the bank code. The tank's 
 
 ## Results
 
-Every leaf is drawn, and each figure below comes from the extraction of every leaf (capacitance only) unless its source says schematic. The assembly is not drawn, so the parents keep their estimated wire loads between the leaves. All figures come from run R4, `bash .ci/run` with an empty HOME in a clean clone of commit 5601fc8 (2026-12-24), in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN, and hunter_quad, which holds every locked row, ended SIGNOFF PASS. Later commits changed no circuit, logic, model or limit. The datasheet in doc/ gives every figure with its source and run. They are the worst case over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C) unless a corner is named.
+Every leaf is drawn with its fingers sized to the resistance budget of the layout notes, and hq_divider is drawn as the parent of the coupler and the two latches. Each figure below comes from the extraction (capacitance only) unless its source says otherwise. hq_tank and the whole hunter_quad cell are not drawn yet, so hunter_quad keeps estimated wire loads for the tank bus and the routes between the blocks. Every figure comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b (2026-12-24), which ended with every configuration SIGNOFF PASS or SIGNOFF OPEN on listed rows, and hunter_quad, which holds every locked row, SIGNOFF PASS. Later commits changed documents, the pending list and the outside-CI scripts only. Each result is the worst case over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the spread over every case in brackets. The datasheet in doc/ gives the figures by use case and the runs outside CI.
 
-| Figure | Limit | Result | Where | Source | Status |
-|---|---|---|---|---|---|
-| Q lag behind I, whole circuit from enable | 80 to 100 deg | 90.029 to 90.047 deg | every corner, both ranges | extraction | met |
-| Start-up from enable | 100 ns max | 40.8 ns | ss_cold, range 0 | extraction | met |
-| Output swing, differential, 40 fF per side | 400 mVpp min | 750 mVpp | ff_hot, range 0 | extraction | met |
-| Power | 36 mW max | 30.5 mW (range 0), 29.4 mW (range 1) | tt | extraction | met |
-| 2.1 GHz inside the tuning span | 0 MHz min | 41.2 MHz | ff_hot | extraction | met |
-| 2.5 GHz inside the tuning span | 0 MHz min | 76.0 MHz | tt | extraction | met |
-| Divider ratio, 1.8 to 2.9 GHz in | 1.99 to 2.01 | 1.9994 to 2.0000 | every corner | extraction | met |
-| I/Q error, mean plus three sigma, 30 samples | 3 deg max | 1.34 deg | tt, 2.1 GHz | extraction | met |
-| I/Q error within 1 degree (stretch) | 1 deg max | 1.34 deg | tt, 2.1 GHz | extraction | missed |
-| Model against transistors, range 0, code 8, vctrl 0.9 V | 2% max | 0.182% | tt | model and extraction | met |
-| Model against transistors, range 1, code 8, vctrl 0.9 V | 2% max | 0.336% | tt | model and extraction | met |
-| Phase noise at 1 MHz offset, 1.25 GHz output (estimate) | -110 dBc/Hz max | -128.9 dBc/Hz | tt | model | met |
-| Phase noise within -116 dBc/Hz (stretch) | -116 dBc/Hz max | -128.9 dBc/Hz | tt | model | met |
-| Band-select bench around the model's tables | 0 failures | 0 of 988 cases (run B1) | Icarus | RTL | met |
-| Outputs unknown after reset | 0 | 0 of 2113 samples (run B1) | Icarus | RTL | met |
-| Routing violations, stock sky130hd flow | 0 | 0 | OpenROAD | routed | met |
-| Worst slack, slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns min | 0.146 ns (run F1) | div_clk 5 ns | routed | met |
-| Worst slack, fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns min | 0.113 ns (run F1) | div_clk 5 ns | routed | met |
+| Figure | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Q lag behind I, whole circuit from enable | 80 to 100 deg | 90.028 deg (89.987 to 90.028) | ss_cold, range 1 | met |
+| Start-up from enable | 100 ns max | 42.03 ns (28.88 to 42.03) | ss_cold, range 0 | met |
+| Output swing, differential, 40 fF per side | 400 mV min | 741.3 mV (741.3 to 846.9) | ff_hot, range 0 | met |
+| Power, oscillating | 36 mW max | 30.3225 mW (28.2 to 30.323) | tt, range 0 | met |
+| 2.1 GHz inside the tuning span | 0 MHz min | 42.22 MHz (42.22 to 58.86) | ff_hot | met |
+| 2.5 GHz inside the tuning span | 0 MHz min | 71.05 MHz (71.05 to 88.7) | ff_hot | met |
+| Divider ratio, 1.8 to 2.9 GHz in | 1.99 to 2.01 | 1.99939 (1.9994 to 2) | ss_cold, 1.8 GHz | met |
+| I/Q error, mean plus three sigma, 30 samples | -3 to 3 deg | -1.306517 deg (-1.3065 to 1.3045) | tt, 2.5 GHz | met |
+| Model against transistors, range 0, code 8, vctrl 0.9 V | 2 % max | 0.175 % (0.056 to 0.175) | tt | met |
+| Model against transistors, range 1, code 8, vctrl 0.9 V | 2 % max | 0.362 % (0.137 to 0.362) | ss_cold | met |
+| Phase noise at 1 MHz offset, 1.25 GHz output (estimate) | -110 dBc/Hz max | -129.12 dBc/Hz (-129.12) | tt | met |
+| Band-select bench failures | 0 max | 0 (0) | tt | met |
+| Outputs unknown after reset | 0 max | 0 (0) | tt | met |
+| Routing violations, stock sky130hd flow | 0 max | 0 (0) | tt | met |
+| Worst slack, slow corner, 5% derate | 0 ns min | 0.1464 ns (0.1464) | tt | met |
+| Worst slack, fast corner, 5% derate | 0 ns min | 0.1126 ns (0.1126) | tt | met |
+| Tank over output frequency, whole circuit | 1.99 to 2.01 | 1.99978 (1.9998 to 2) | ss_cold, range 0 | met |
+| Tank amplitude per side, code 15 | 300 mV min | 312.3 mV (312.3 to 457) | ss_cold, range 0 | met |
+| Least successive output phase step | 80 deg min | 89.945 deg (89.945 to 89.967) | ss_cold, range 1 | met |
+| Greatest successive output phase step | 100 deg max | 90.082 deg (90.064 to 90.082) | ff_hot, range 1 | met |
+| Worst step error (out180-out270 of three), 30 samples | -3 to 3 deg | 1.598827 deg (-1.2364 to 1.5988) | tt, 2.5 GHz | met |
+| Divider ratio at 0.225 V drive per side, 1.8 to 3.2 GHz | 1.99 to 2.01 | 2.00441 (1.9989 to 2.0044) | ss_cold, 3.2 GHz | met |
+| Clock amplitude at the latch gates, 0.3 V drive | 255 mV min | 257.1 mV (257.1 to 268.7) | ff_hot, 2.9 GHz | met |
+| Clock share of the tank-node amplitude | 85 % min | 91 % (91 to 93) | ff_hot, 1.8 GHz | met |
+| Varactor reach either side of vctrl 0.9 V, range 0, in bank steps | 1 min | 1.422 (1.422 to 1.971) | ff_hot | met |
+| Varactor reach, range 1, in bank steps | 1 min | 1.566 (1.566 to 2.369) | ff_hot | met |
+| Positive tank peak, both ranges, codes 0, 14, 15, vctrl 0.3 and 1.5 V | 550 mV max | 520.403 mV (344.32 to 520.4) | ff_hot, code 15, range 0, vctrl 0.3 | met |
+| Negative tank peak, same cases at vctrl 1.5 V | 500 mV max | 439.657 mV (291.33 to 439.66) | ff_hot, code 15, range 0, vctrl 1.5 | met |
+| Least tank amplitude, same cases | 300 mV min | 322.042 mV (322.04 to 487.38) | ss_cold, code 15, range 0, vctrl 1.5 | met |
+| Off switch drain to gate, same cases | 2.45 V max | 2.34006 V (0 to 2.3401) | ff_hot, code 15, range 1, vctrl 0.3 | met |
+| Varactor gate to channel, same cases | 2.0 V max | 1.93984 V (0.59824 to 1.9398) | ff_hot, code 15, range 0, vctrl 1.5 | met |
+| vdd and ibias current with en low | 10 uA max | 8.69703 uA (6.1492 to 8.697) | ff_hot | met |
+| Restart after en falls and rises | 100 ns max | 42.48 ns (29.35 to 42.48) | ss_cold | met |
+| Model table against the committed table, counts | 1 max | 0 (0 to 0) | tt | met |
+| hq_divider: systematic I/Q step error, no mismatch | 0.2 deg max | 0.1622 deg (0.0861 to 0.1622) | ss_cold, 2.1 GHz | met |
+| hq_latch: latch amplitude, 0.3 V drive | 600 mV min | 517 mV (517 to 589.2) | tt, 2.5 GHz | missed |
+| hq_coupler: clock share with both latches running | 85 % min | 91 % (91 to 93) | ff_hot, 1.8 GHz | met |
+| hq_buffer: swing into 40 fF from a latch-like drive | 400 mV min | 636.5 mV (636.5 to 752.3) | ss_cold, 0.9 GHz out | met |
+| hq_capbank: Q at code 15, 2.1 GHz | 50 min | 61.4617 (61.462 to 70.31) | ss_cold | met |
+| hq_rangebank: Q in range 0, 2.1 GHz | 50 min | 61.5144 (61.514 to 68.086) | ss_cold | met |
+| hq_varactor: large-signal span, vctrl 0.3 to 1.5 V | 0.25 pF min | 0.551487 pF (0.55149 to 0.62426) | ff_hot | met |
+| hq_vco_core: transconductance of one pair device | 41 mS min | 28.106 mS (28.106 to 32.557) | ff_hot | missed |
+| hq_bias: current with en low | 10 uA max | 3.22988 uA (1.5569 to 3.2299) | ff_hot | met |
 
-The project's own rows on the whole circuit and its benches:
+The I/Q stretch row (1 degree) is printed and gates nothing; it reads 1.31 deg against 1 deg, missed, the same figure as the I/Q error row. The phase noise stretch row (-116 dBc/Hz) is met by the same estimate. The four planted faults are caught in R10: vco_tail_off (the VCO tail gate on vdd) fails function_tt, inductor_halves (each half of the bench inductor given the whole 2 nH) fails model_high at 43.9%, band_window_short (each count window one reference period short) fails band_select_bench with 5006 failed checks, and capbank_plate_short (the bit 0 bottom plates drawn short of their switch buses) fails the lvs of hq_capbank.
 
-| Figure | Limit | Result | Where | Source | Status |
-|---|---|---|---|---|---|
-| Tank over output frequency, whole circuit | 1.99 to 2.01 | 1.9999 to 2.0000 | every corner | extraction | met |
-| Tank amplitude per side, code 15 | 300 mV min | 327 mV | ss_cold, range 0 | extraction | met |
-| Successive output phase steps 0-90-180-270-0 | 80 to 100 deg | 89.924 to 90.047 deg | every corner | extraction | met |
-| Step errors out90-out180, out180-out270, out270-out0, 30 samples | 3 deg max | 1.56 deg | tt, 2.5 GHz | extraction | met |
-| Divider ratio at 0.225 V drive per side, 1.8 to 2.9 GHz | 1.99 to 2.01 | 1.9991 to 2.0000 | every corner | extraction | met |
-| Clock amplitude at the latch gates, 0.3 V drive | 255 mV min | 258.2 mV | ff_hot, 2.9 GHz | extraction | met |
-| Clock share of the tank-node amplitude | 85% min | 91.3% | ff_hot | extraction | met |
-| Varactor reach either side of vctrl 0.9 V | 1 bank step min | 1.88 steps | ff_hot, range 0 | extraction | met |
-| Positive tank peak, ranges, codes 0, 14, 15, vctrl 0.3 and 1.5 V | 550 mV max | 544 mV | tt, range 1, code 0, vctrl 0.3 V | extraction | met |
-| Negative tank peak, same cases at vctrl 1.5 V | 500 mV max | 460 mV | ff_hot, range 1, code 15 | extraction | met |
-| Least tank amplitude, same cases | 300 mV min | 331 mV | ss_cold, range 0, code 0, vctrl 1.5 V | extraction | met |
-| Off switch drain to gate, same cases | 2.45 V max | 2.36 V | ff_hot, range 1, code 15 | extraction | met |
-| Varactor gate to channel, same cases | 2.0 V max | 1.96 V | ff_hot, range 1, code 15 | extraction | met |
-| vdd and ibias current with en low | 10 uA max | 8.45 uA | ff_hot | extraction | met |
-| Restart after en falls and rises | 100 ns max | 39.2 ns | ss_cold | extraction | met |
-| Model table against the committed band-select table | 1 count max | 0 counts | every corner | model | met |
+The redraw took the whole circuit from 794 to 1794 extracted devices, since every finger is its own device. The four tank cells therefore sign off on their extraction with identical parallel fingers merged into one device of m fingers, which is exact and about five times faster (layout notes). With resistance extracted, the tank cells and the divider still lose more than `make rc` allows, and the banks' Q misses its row. The row `rc` in `signoff/pending` gives the figures.
 
-Each drawn leaf passes drc, lvs and pex in its own configuration, with one row on the block alone:
+R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machine with nothing else running, and 133.5 min of CPU time (132.2 user and 1.3 system). Run R9, the same on commit 2c06335 with make rc and other simulations sharing the machine, took 3334 s and 158.4 min of CPU, and missed tank_amplitude at ss_cold in range 0 (298.8 mV), which the range 0 tail leg of commit 69c8616 mends. The wall time of each one-thread run, summed per bench (R10, from the run folders' file times), was:
 
-| Leaf | Row | Limit | Result | Where | Status |
-|---|---|---|---|---|---|
-| hq_latch | latch amplitude, 0.3 V drive | 600 mV min | 586.8 mV | ff_hot, 2.5 GHz | missed |
-| hq_coupler | clock share with both latches running | 85% min | 91.3% | ff_hot | met |
-| hq_buffer | swing into 40 fF from a latch-like drive | 400 mVpp min | 647 mVpp | ss_cold | met |
-| hq_capbank | Q at code 15, 2.1 GHz | 50 min | 60.3 | ss_cold | met |
-| hq_rangebank | Q in range 0, 2.1 GHz | 50 min | 61.4 | ss_cold | met |
-| hq_varactor | large-signal span, vctrl 0.3 to 1.5 V | 0.25 pF min | 0.571 pF | ff_hot | met |
-| hq_vco_core | transconductance of one pair device | 41 mS min | 28.2 mS | ff_hot | missed |
-| hq_bias | current with en low | 10 uA max | 3.20 uA | ff_hot | met |
+| Configuration | Bench | Runs | Minutes |
+|---|---|---|---|
+| hunter_quad | iq | 60 | 53.2 |
+| hunter_quad | divider | 21 | 18.0 |
+| hunter_quad | stress | 36 | 10.5 |
+| hunter_quad | top | 6 | 9.5 |
+| hunter_quad | tuning | 3 | 6.8 |
+| hunter_quad | enable | 3 | 6.2 |
+| hq_divider | iq | 6 | 5.7 |
+| hq_coupler | coupler | 6 | 4.9 |
+| hq_latch | latch | 6 | 4.2 |
+| hunter_quad | fault top | 2 | 3.0 |
+| hq_varactor | varactor | 3 | 2.4 |
+| hq_buffer | buffer | 6 | 0.5 |
+| hq_vco_core | core | 3 | 0.1 |
+| hq_bias | bias_off | 3 | 0.1 |
+| hq_capbank | capbank | 3 | 0.0 |
+| hq_rangebank | rangebank | 3 | 0.0 |
 
-The four planted faults are caught in R4: vco_tail_off (the VCO tail gate on vdd) fails function_tt, inductor_halves (each half of the bench inductor given the whole 2 nH) fails model_high at 44.5%, band_window_short (each count window one reference period short) fails band_select_bench with 150 failed checks, and capbank_plate_short (the bit 0 bottom plates drawn short of their switch buses) fails the lvs of hq_capbank.
-
-At tt the tuning bench's best code is 8 in both ranges (codes 5 and 7 at ss_cold, 10 and 8 at ff_hot). The code-15 tail moved from 8.4 mA (range 0) and 7.2 mA (range 1) in the first cut to 7.0 and 6.1 mA at tt, with 4.7 and 3.8 mA at code 0 (hand runs of the bias bench deck on the extracted bias block, commit 11576b9). Power at ff_hot is 36.8 mW, which no row limits. The top bench reports a peak device stress (stress_v) of 2.34 V at ff_hot in range 1. Every missed row stands in `signoff/pending` with its reason, together with the parts of the specification that are not built yet. The crossings and the 200-sample mismatch runs are recorded in the note "Crossings and mismatch" under doc/.
-
-R4 took 1607 s (26.8 min) of wall time on the 8-core build machine with nothing else running, and 163.8 min of CPU time (162.1 user and 1.7 system), which is what bounds a 2-core machine. Run R5, the same on commit 0a0f0e9, gave the same figures in 1549 s with 163.5 min of CPU time. The longest single runs in R4 were the tuning bench (about 6 min at each corner) and the whole-circuit bench (under 5 min per corner and range). The model bench took about 77 s of CPU per corner in R4 (its own count). A `signoff sim` of the flow bench on the tree of commit c45b82e took 4.9 min of CPU (4 min 35 s user, 16 s system), and one of the band-select bench on commit 244af8d took 8.4 s.
-
-The band-select logic changed after R4: start is now a level held until done, and the testbench checks every window's count against its exact length and the decision against the measured counts. Its rows come from run B1, `signoff sim signoff/hunter_quad.toml band_select` on commit 78ce74f (31 s of CPU), and the flow's from run F1, `signoff sim signoff/hunter_quad.toml flow` on the same RTL (0 routing violations, 4 min 54 s of CPU). The tuning post step now prints a figure only from a tank that swings 300 mV per side with its amplitude and period steady within 2% from one period to the next, measured from 6 ns.
+The command benches (model, flow, band_select) write no ngspice log and are not in this table; the model bench printed about 35 s of CPU a corner in R10, and the flow takes about 5 min of CPU.
 
 ## Set-up
 
@@ -110,11 +120,14 @@ Each of the two runs of `make sim` took about 2 min of CPU (signoff sim of the t
 
 ```
 make sim        # the whole circuit from enable at tt, both ranges, figures printed
-make layout     # every leaf drawn into build/layout, one script a cell in layout/
+make layout     # every drawn cell into build/layout, one script a cell in layout/
+make extracted  # the tank cells' extractions with identical parallel fingers merged, for signoff/hunter_quad.toml
 make check      # installs the Python packages, runs pytest and signoff on every configuration
 make table      # the band-select testbench's VCO tables from the model bench at the three corners
 make crossings  # every configuration's benches at the five crossings, outside CI
 make mismatch   # the iq bench with 200 mismatch samples at 2.1 and 2.5 GHz, outside CI
+make rc         # tank and clock benches with resistance extracted beside capacitance only, outside CI
+make rc-split   # one stress case with resistance on one cell at a time, outside CI
 make plots      # the datasheet's plots from the runs it is given, outside CI
 ```
 
@@ -129,7 +142,7 @@ The tables in rtl/tables are generated by `make table` and committed. After any 
 | spice/ | one subcircuit a file, the parents hq_divider and hunter_quad, and the bench inductor |
 | layout/ | one drawing script a cell (layout/NAME.py beside spice/NAME.spice), and the device primitives in primitives.py |
 | benches/ | ngspice testbenches, their post steps, the bench's pFET reference mirror, the model bench, and the band search's Icarus testbench and reset test |
-| hunter_quad/ | measure.py, the zero-crossing measurements used by the post steps, model.py, the model of frequency, phase noise and I/Q error, and table.py, which writes the VCO tables |
+| hunter_quad/ | measure.py, the zero-crossing measurements used by the post steps, model.py, the model of frequency, phase noise and I/Q error, table.py, which writes the VCO tables, merge.py, which merges identical parallel fingers of an extraction, paths.py, the resistance from a port to device terminals of a resistance extraction, and rc.py, behind make rc |
 | rtl/ | band_select.sv, the band search, and the generated VCO tables of its testbench |
 | flow/ | run.sh, the stock OpenROAD flow on the band search for sky130hd, with its configuration and constraints |
 | signoff/ | hunter_quad.toml with every row of the specification, one configuration of kind analog a drawn leaf, the copy of the locked limits, the pending list, and the crossing corners in crossings/ |

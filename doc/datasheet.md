@@ -53,101 +53,103 @@ The VCO tables that the testbench closes its loop around come from the model at 
 
 ## Performance
 
-Each figure is the worst over the three sign-off corners unless a corner is named, and comes from run R4, `bash .ci/run` with an empty HOME in a clean clone of commit 5601fc8, in which every configuration ended SIGNOFF PASS or SIGNOFF OPEN and hunter_quad ended SIGNOFF PASS. Later commits changed no circuit, logic, model or limit. They changed documents, CI's tool checks, the crossings target, and the code of the band-select testbench, its script and the model bench, whose outputs stayed the same. The analog blocks are every drawn leaf, extracted for capacitance, wired by the parents with estimated loads between them, since the assembly is not drawn. The source column says whether a figure comes from the extraction, the schematic (the parents' wiring estimate, the bench inductor) or the model.
+Each figure comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b, and is the worst case over the three sign-off corners unless a corner is named, with the spread over every case in brackets. The analog blocks are every drawn leaf and the drawn divider, extracted for capacitance. The tank cells are simulated from their merged extraction, which simulates exactly as Magic's netlist (see the layout notes). hunter_quad itself is not drawn, so it keeps estimated loads for the tank bus and the routes between the blocks. The model rows come from the model (the frequency error against the extracted transistors, the phase noise as an estimate), and the band-select and flow rows from Icarus and OpenROAD on the RTL. DRC runs the kit's KLayout deck and Magic's full rules on every drawn cell; antenna and density rules are not run.
 
-### Four phases in both ranges
-
-| Figure | Limit | Result | Corner and case | Source | Status |
-|---|---|---|---|---|---|
-| Q lag behind I, whole circuit from enable, code 15 | 80 to 100 deg | 90.029 to 90.047 deg | every corner, both ranges | extraction | met |
-| Start-up from enable to every output at 400 mVpp | 100 ns max | 40.8 ns | ss_cold, range 0 | extraction | met |
-| Least differential output swing, 40 fF per side | 400 mVpp min | 750 mVpp | ff_hot, range 0 | extraction | met |
-| Supply power, oscillating | 36 mW max | 30.5 mW (range 0), 29.4 mW (range 1) | tt | extraction | met |
-| 2.1 GHz inside the tuning span at the best code | 0 MHz min | 41.2 MHz | ff_hot | extraction | met |
-| 2.5 GHz inside the tuning span at the best code | 0 MHz min | 76.0 MHz | tt | extraction | met |
-| Divider ratio, 1.8 to 2.9 GHz in | 1.99 to 2.01 | 1.9994 to 2.0000 | every corner | extraction | met |
-| Untrimmed I/Q error, mean plus three sigma, 30 samples | 3 deg max | 1.34 deg | tt, 2.1 GHz | extraction | met |
-| I/Q error within 1 degree (stretch) | 1 deg max | 1.34 deg | tt, 2.1 GHz | extraction | missed |
-
-### Model
-
-| Figure | Limit | Result | Corner and case | Source | Status |
-|---|---|---|---|---|---|
-| Model frequency against the transistors, range 0, code 8, vctrl 0.9 V | 2% max | 0.182% (2083.5 against 2087.3 MHz) | tt | model and extraction | met |
-| Model frequency against the transistors, range 1, code 8, vctrl 0.9 V | 2% max | 0.336% (2469.2 against 2477.6 MHz) | tt | model and extraction | met |
-| Phase noise estimate at 1 MHz offset, 1.25 GHz output | -110 dBc/Hz max | -128.9 dBc/Hz | tt | model (estimate) | met |
-| Phase noise estimate within -116 dBc/Hz (stretch) | -116 dBc/Hz max | -128.9 dBc/Hz | tt | model (estimate) | met |
-
-The phase noise is an estimate. ngspice has no periodic noise analysis, so the model takes the core's noise from `.noise` at its operating point, the tank Q from the block runs, and applies Leeson's expression at the 2.5 GHz VCO, less 6 dB for the divide-by-two. The flicker region is not modelled.
-
-The model (hunter_quad/model.py) takes every parameter from block runs that the model bench makes at the corner it runs at: the tail at every code, the pair's capacitance and fundamental current against amplitude, the varactor's capacitance against vctrl and tank voltage, each bank bit, the range bank and the divider load. The amplitude is where the pair's current balances the tank loss, and the varactor and pair capacitances are averaged over that swing. The same bench writes the code tables of the band search.
-
-| Corner | Model against transistors, range 0 | Range 1 | Phase noise estimate | Noise factor | Tank Q, range 1 | Amplitude per side, range 1 | I/Q sigma estimate |
-|---|---|---|---|---|---|---|---|
-| tt | 0.182% | 0.336% | -128.9 dBc/Hz | 4.46 | 7.15 | 494 mV | 0.255 deg |
-| ss_cold | 0.139% | 0.326% | -129.6 dBc/Hz | 4.32 | 7.02 | 462 mV | 0.256 deg |
-| ff_hot | 0.048% | 0.094% | -127.8 dBc/Hz | 4.71 | 7.20 | 486 mV | 0.271 deg |
-
-The model runs low against the transistors at every corner. Its I/Q sigma, from the offsets of the clock pairs, latches and buffers over their edge slopes, is about 30% under the 0.36 to 0.37 deg of the 200-sample run, because it leaves out the latches' hold pairs and any systematic error. It has no row.
-
-### Band selection
-
-| Figure | Limit | Result | Source | Status |
+| Figure | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| Failed checks of the self-checking bench around the model's tables | 0 | 0 of 988 cases (run B1, commit 78ce74f) | Icarus, RTL | met |
-| Outputs unknown after reset | 0 | 0 in 2113 samples (run B1) | Icarus, RTL | met |
-| Routing violations, stock sky130hd flow | 0 | 0 | OpenROAD | met |
-| Worst setup or hold slack, slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns min | 0.146 ns (run F1, RTL of commit 78ce74f) | OpenROAD | met |
-| Worst setup or hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns min | 0.113 ns (run F1) | OpenROAD | met |
+| Q lag behind I, whole circuit from enable | 80 to 100 deg | 90.028 deg (89.987 to 90.028) | ss_cold, range 1 | met |
+| Start-up from enable | 100 ns max | 42.03 ns (28.88 to 42.03) | ss_cold, range 0 | met |
+| Output swing, differential, 40 fF per side | 400 mV min | 741.3 mV (741.3 to 846.9) | ff_hot, range 0 | met |
+| Power, oscillating | 36 mW max | 30.3225 mW (28.2 to 30.323) | tt, range 0 | met |
+| 2.1 GHz inside the tuning span | 0 MHz min | 42.22 MHz (42.22 to 58.86) | ff_hot | met |
+| 2.5 GHz inside the tuning span | 0 MHz min | 71.05 MHz (71.05 to 88.7) | ff_hot | met |
+| Divider ratio, 1.8 to 2.9 GHz in | 1.99 to 2.01 | 1.99939 (1.9994 to 2) | ss_cold, 1.8 GHz | met |
+| I/Q error, mean plus three sigma, 30 samples | -3 to 3 deg | -1.306517 deg (-1.3065 to 1.3045) | tt, 2.5 GHz | met |
+| Model against transistors, range 0, code 8, vctrl 0.9 V | 2 % max | 0.175 % (0.056 to 0.175) | tt | met |
+| Model against transistors, range 1, code 8, vctrl 0.9 V | 2 % max | 0.362 % (0.137 to 0.362) | ss_cold | met |
+| Phase noise at 1 MHz offset, 1.25 GHz output (estimate) | -110 dBc/Hz max | -129.12 dBc/Hz (-129.12) | tt | met |
+| Band-select bench failures | 0 max | 0 (0) | tt | met |
+| Outputs unknown after reset | 0 max | 0 (0) | tt | met |
+| Routing violations, stock sky130hd flow | 0 max | 0 (0) | tt | met |
+| Worst slack, slow corner, 5% derate | 0 ns min | 0.1464 ns (0.1464) | tt | met |
+| Worst slack, fast corner, 5% derate | 0 ns min | 0.1126 ns (0.1126) | tt | met |
+| Tank over output frequency, whole circuit | 1.99 to 2.01 | 1.99978 (1.9998 to 2) | ss_cold, range 0 | met |
+| Tank amplitude per side, code 15 | 300 mV min | 312.3 mV (312.3 to 457) | ss_cold, range 0 | met |
+| Least successive output phase step | 80 deg min | 89.945 deg (89.945 to 89.967) | ss_cold, range 1 | met |
+| Greatest successive output phase step | 100 deg max | 90.082 deg (90.064 to 90.082) | ff_hot, range 1 | met |
+| Worst step error (out180-out270 of three), 30 samples | -3 to 3 deg | 1.598827 deg (-1.2364 to 1.5988) | tt, 2.5 GHz | met |
+| Divider ratio at 0.225 V drive per side, 1.8 to 3.2 GHz | 1.99 to 2.01 | 2.00441 (1.9989 to 2.0044) | ss_cold, 3.2 GHz | met |
+| Clock amplitude at the latch gates, 0.3 V drive | 255 mV min | 257.1 mV (257.1 to 268.7) | ff_hot, 2.9 GHz | met |
+| Clock share of the tank-node amplitude | 85 % min | 91 % (91 to 93) | ff_hot, 1.8 GHz | met |
+| Varactor reach either side of vctrl 0.9 V, range 0, in bank steps | 1 min | 1.422 (1.422 to 1.971) | ff_hot | met |
+| Varactor reach, range 1, in bank steps | 1 min | 1.566 (1.566 to 2.369) | ff_hot | met |
+| Positive tank peak, both ranges, codes 0, 14, 15, vctrl 0.3 and 1.5 V | 550 mV max | 520.403 mV (344.32 to 520.4) | ff_hot, code 15, range 0, vctrl 0.3 | met |
+| Negative tank peak, same cases at vctrl 1.5 V | 500 mV max | 439.657 mV (291.33 to 439.66) | ff_hot, code 15, range 0, vctrl 1.5 | met |
+| Least tank amplitude, same cases | 300 mV min | 322.042 mV (322.04 to 487.38) | ss_cold, code 15, range 0, vctrl 1.5 | met |
+| Off switch drain to gate, same cases | 2.45 V max | 2.34006 V (0 to 2.3401) | ff_hot, code 15, range 1, vctrl 0.3 | met |
+| Varactor gate to channel, same cases | 2.0 V max | 1.93984 V (0.59824 to 1.9398) | ff_hot, code 15, range 0, vctrl 1.5 | met |
+| vdd and ibias current with en low | 10 uA max | 8.69703 uA (6.1492 to 8.697) | ff_hot | met |
+| Restart after en falls and rises | 100 ns max | 42.48 ns (29.35 to 42.48) | ss_cold | met |
+| Model table against the committed table, counts | 1 max | 0 (0 to 0) | tt | met |
+| hq_divider: systematic I/Q step error, no mismatch | 0.2 deg max | 0.1622 deg (0.0861 to 0.1622) | ss_cold, 2.1 GHz | met |
+| hq_latch: latch amplitude, 0.3 V drive | 600 mV min | 517 mV (517 to 589.2) | tt, 2.5 GHz | missed |
+| hq_coupler: clock share with both latches running | 85 % min | 91 % (91 to 93) | ff_hot, 1.8 GHz | met |
+| hq_buffer: swing into 40 fF from a latch-like drive | 400 mV min | 636.5 mV (636.5 to 752.3) | ss_cold, 0.9 GHz out | met |
+| hq_capbank: Q at code 15, 2.1 GHz | 50 min | 61.4617 (61.462 to 70.31) | ss_cold | met |
+| hq_rangebank: Q in range 0, 2.1 GHz | 50 min | 61.5144 (61.514 to 68.086) | ss_cold | met |
+| hq_varactor: large-signal span, vctrl 0.3 to 1.5 V | 0.25 pF min | 0.551487 pF (0.55149 to 0.62426) | ff_hot | met |
+| hq_vco_core: transconductance of one pair device | 41 mS min | 28.106 mS (28.106 to 32.557) | ff_hot | missed |
+| hq_bias: current with en low | 10 uA max | 3.22988 uA (1.5569 to 3.2299) | ff_hot | met |
 
-### Design rows of the project
+The phase noise is an estimate. ngspice has no periodic noise analysis, so the model takes the core's noise from `.noise` at its operating point, the tank Q from the block runs, and applies Leeson's expression at the 2.5 GHz VCO, less 6 dB for the divide-by-two. The flicker region is not modelled, and the tail's own noise term is not in it yet.
 
-| Figure | Limit | Result | Corner and case | Source | Status |
-|---|---|---|---|---|---|
-| Tank over output frequency, whole circuit | 1.99 to 2.01 | 1.9999 to 2.0000 | every corner | extraction | met |
-| Tank amplitude per side, code 15 | 300 mV min | 327 mV | ss_cold, range 0 | extraction | met |
-| Successive output phase steps | 80 to 100 deg | 89.924 to 90.047 deg | every corner | extraction | met |
-| Step errors out90-out180, out180-out270, out270-out0, 30 samples | 3 deg max | 1.56 deg | tt, 2.5 GHz | extraction | met |
-| Divider ratio at 0.225 V drive per side, 1.8 to 2.9 GHz | 1.99 to 2.01 | 1.9991 to 2.0000 | every corner | extraction | met |
-| Clock amplitude at the latch gates, 0.3 V drive | 255 mV min | 258.2 mV | ff_hot, 2.9 GHz | extraction | met |
-| Clock share of the tank-node amplitude | 85% min | 91.3% | ff_hot | extraction | met |
-| Varactor reach either side of vctrl 0.9 V | 1 bank step min | 1.88 steps | ff_hot, range 0 | extraction | met |
-| Positive tank peak, codes 0, 14, 15, vctrl 0.3 and 1.5 V | 550 mV max | 544 mV | tt, range 1, code 0, vctrl 0.3 V | extraction | met |
-| Negative tank peak, same cases at vctrl 1.5 V | 500 mV max | 460 mV | ff_hot, range 1, code 15 | extraction | met |
-| Least tank amplitude, same cases | 300 mV min | 331 mV | ss_cold, range 0, code 0, vctrl 1.5 V | extraction | met |
-| Off switch drain to gate, same cases | 2.45 V max | 2.36 V | ff_hot, range 1, code 15 | extraction | met |
-| Varactor gate to channel, same cases | 2.0 V max | 1.96 V | ff_hot, range 1, code 15 | extraction | met |
-| vdd and ibias current with en low | 10 uA max | 8.45 uA | ff_hot | extraction | met |
-| Restart after en falls and rises | 100 ns max | 39.2 ns | ss_cold | extraction | met |
-| Model table against the committed table | 1 count max | 0 counts | every corner | model | met |
+The model (hunter_quad/model.py) takes every parameter from block runs that the model bench makes at the corner it runs at: the tail at every code, the pair's capacitance and fundamental current against amplitude, the varactor's capacitance against vctrl and tank voltage, each bank bit, the range bank and the divider load. The amplitude is where the pair's current balances the tank loss, and the varactor and pair capacitances are averaged over that swing. The same bench writes the code tables of the band search, which `make table` regenerated on commit 02e474b, after the redraw and the range 0 leg change.
 
-### Drawn leaves
+The tuning bench's best codes at tt are 3 (range 0) and 4 (range 1), against the 7 or 8 of the plan, because the redraw added wiring capacitance to the tank (layout notes). Every tuning row holds.
 
-Each leaf passes DRC, LVS and extraction in its own configuration, with one row on the block alone.
+## Resistance extracted
 
-| Leaf | Row | Limit | Result | Corner | Status |
-|---|---|---|---|---|---|
-| hq_latch | latch amplitude, 0.3 V drive | 600 mV min | 586.8 mV | ff_hot, 2.5 GHz | missed |
-| hq_coupler | clock share with both latches running | 85% min | 91.3% | ff_hot | met |
-| hq_buffer | swing into 40 fF from a latch-like drive | 400 mVpp min | 647 mVpp | ss_cold | met |
-| hq_capbank | Q at code 15, 2.1 GHz | 50 min | 60.3 | ss_cold | met |
-| hq_rangebank | Q in range 0, 2.1 GHz | 50 min | 61.4 | ss_cold | met |
-| hq_varactor | large-signal span, vctrl 0.3 to 1.5 V | 0.25 pF min | 0.571 pF | ff_hot | met |
-| hq_vco_core | transconductance of one pair device | 41 mS min | 28.2 mS | ff_hot | missed |
-| hq_bias | current with en low | 10 uA max | 3.20 uA | ff_hot | met |
+CI signs off on capacitance-only extraction. `make rc` runs the tank and clock benches again with Magic's resistance extraction on every drawn leaf that carries the tank or the clock (hq_vco_core, hq_varactor, hq_capbank, hq_rangebank, hq_coupler, hq_latch, hq_buffer), beside the same cases with capacitance only, and fails on a missed row or on a tank amplitude or output swing more than 10% down. It has not yet passed, and the row `rc` stands in the pending list.
+
+Before the redraw, on the stress case at ss_cold, range 0, code 14 and vctrl 0.3 V (367.6 mV and 1950.5 MHz with capacitance only), resistance on one cell at a time gave these tank amplitudes (`make rc-split` on commit 244476a, whose circuits are those of commit 55a7df0):
+
+| Resistance on | Tank amplitude | Frequency |
+|---|---|---|
+| hq_vco_core | 178.6 mV | 1835.3 MHz |
+| hq_varactor | 343.3 mV | 1948.6 MHz |
+| hq_capbank | 301.1 mV | |
+| hq_rangebank | 310.2 mV | |
+| hq_latch | 352.2 mV | |
+| hq_coupler | 367.7 mV | |
+| hq_buffer | 367.3 mV | |
+
+After the redraw:
+
+| Case | Capacitance only | With resistance | Run |
+|---|---|---|---|
+| capacitor bank Q at code 15, 2.1 GHz | 61.5 (ss_cold) to 70.3 | 34.1 (ss_cold) to 41.4, missed | `make rc` cases capbank, commit 7ca271b |
+| range bank Q in range 0, 2.1 GHz | 61.5 (ss_cold) to 68.1 | 30.7 (ss_cold) to 37.9, missed | `make rc` case rangebank, commit 7ca271b |
+| stress case above, resistance on hq_vco_core alone | 349.2 mV, 1881.9 MHz | 314.4 mV, 1872.4 MHz, more than 10% down | signoff sim of the stress bench on a copy with rc on hq_vco_core, the layout of commit de172b0, which is that of commit 7ca271b |
+| the same, resistance on hq_varactor alone | 349.2 mV | 347.9 mV, 1881.3 MHz | the same |
+| the same, resistance on both banks | 353.1 mV | 338.8 mV | signoff sim of the stress bench on a copy with rc on both banks, commit 61b08a1 |
+| divider at 0.225 V a side, ss_cold, 1.8 / 2.35 / 2.9 / 3.2 GHz | ratio 2 at each, 651.9 / 637.9 / 571.6 / 506.1 mVpp | ratio 2 at 1.8 and 2.35 GHz (594.6 and 547.9 mVpp), 1.4506 at 2.9 GHz, no ratio at 3.2 GHz (317.1 mVpp), missed | signoff sim of the divider bench on a copy with rc on hq_latch, hq_coupler and hq_buffer, commit c2dfc05 |
+| the same at ff_hot | ratio 2 at each, 590.9 / 558.0 / 489.9 / 435.1 mVpp | ratio 2 at 1.8 and 2.35 GHz (518.7 and 459.9 mVpp), no ratio at 2.9 and 3.2 GHz (352.9 and 266.3 mVpp), missed | the same |
+
+The gates are no longer where the divider loses its range with resistance: every finger's extracted gate pole is above 29 GHz, and the clock amplitude with resistance is within 2.5 mV of the capacitance-only figure. The cause is not found yet. The banks' Q is set by their switch straps (see the layout notes). The redrawn cells extract with many more resistors (17420 in hq_vco_core, 34129 in hq_varactor), and a stress case with resistance on the core alone took about 37 minutes, on the varactor alone about 60, and on both more than 90. The whole-circuit, stress floor and stress peak cases of `make rc` have therefore not finished in any run yet, and their bounds (75 and 30 minutes) will need raising before they can.
 
 ## Missed rows
 
 Every binding row that missed stands in the project's pending list with its reason. A stretch row is printed and gates nothing.
 
-- **I/Q error within 1 degree (stretch).** 1.34 deg at tt and 2.1 GHz, mean plus three sigma of 30 samples. The 200-sample run gives a sigma of 0.36 to 0.37 deg and 1.15 deg for mean plus three sigma at 2.5 GHz (commit 3d3f015). Wider latch loads brought the sigma down, and the clock devices carry most of what is left. Clock devices of twice the width gave 0.91 deg in a 30-sample try, but the clock share fell to 78.7% at ff_hot, so they were not kept. The design failure notes list every try.
-- **Latch amplitude (hq_latch).** 586.8 mV at ff_hot against 600 mV. Each drawn latch output carries about 15.5 fF, most of it between the drain strips and the tail strips beside them. The whole circuit still divides with margin at every corner, and the I/Q rows are met.
-- **Pair transconductance (hq_vco_core).** 28.2 mS at ff_hot against the 41 mS that one device of the budget assumed. The code-15 tail was lowered to 7.0 mA (range 0, tt) to hold the tank peaks inside the device bounds. Tank amplitude and start-up hold at every corner with this pair.
-- **Outside the sign-off corners.** `make crossings` on commit 3d3f015 missed five rows at crossings of process, supply, temperature and passives. They are listed in the note on crossings and mismatch.
+- **I/Q error within 1 degree (stretch).** See the figure in the table above, mean plus three sigma of 30 samples at tt. The 200-sample run has not been made on the redrawn divider. The last one (commit 3d3f015) gave a sigma of 0.36 to 0.37 deg and 1.15 deg for mean plus three sigma at 2.5 GHz.
+- **Latch amplitude (hq_latch).** 517 mV at tt and 2.5 GHz against 600 mV in the latch redrawn with short fingers (586.8 mV before). The short fingers carry about 8% less current per um than the vclk replica's wide ones, and the strips of the extra fingers add wiring (22.5 fF on each output against 15.6 fF). Three placements of the latch's port band were tried (518.7, 521.7 and 517.3 mV). A wider clock device pulled the clock amplitude under its row at ff_hot. Drawing the vclk replica in hq_bias with the latch's finger width is the next step. The whole circuit still divides at every corner, and the I/Q rows are met.
+- **Pair transconductance (hq_vco_core).** 27.5 mS at ff_hot against the 41 mS that one device of the budget assumed. The code-15 tail was lowered to hold the tank peaks inside the device bounds. Tank amplitude and start-up hold at every corner with this pair.
+- **Resistance extracted.** The bank Q rows and the divider at 2.9 and 3.2 GHz miss with resistance extracted (see above).
+- **Outside the sign-off corners.** `make crossings` has not been run on the redrawn leaves. On commit 3d3f015 it missed five rows, which are listed in the note on crossings and mismatch.
 
 ## Plots
 
-`make plots` draws every plot below with doc/plots/make_plots.py from the runs that its arguments name, and prints that run on each plot.
+`make plots` draws every plot below with doc/plots/make_plots.py from the runs that its arguments name, and prints that run on each plot. The plots below were drawn before the redraw of this release and have not been drawn again, so they show the design of commit 5601fc8.
 
 ![Tuning curves](plots/tuning.png)
 
@@ -161,7 +163,7 @@ The untrimmed I/Q error of the 200-sample `make mismatch` run at tt (commit 3d3f
 
 The phase noise estimate at the 1.25 GHz output against offset (model bench at tt in run R4, commit 5601fc8). It leaves out the flicker region.
 
-The four output phases at the top of this sheet come from the whole-circuit bench at tt in range 1 (top bench in run R4, commit 5601fc8). The drawn cells:
+The four output phases at the top of this sheet come from the whole-circuit bench at tt in range 1 (top bench in run R4, commit 5601fc8). The drawn cells, as they were drawn at commit 5601fc8, before the short fingers, the drawn divider and the bank sheets (the images have not been drawn again):
 
 | | | | |
 |---|---|---|---|

@@ -8,9 +8,9 @@ Magic puts a finger's gate node at the middle of the finger, so it reads R/2 of 
 
 | Path | Drawn | By hand | Extracted | Budget |
 |---|---|---|---|---|
-| pair gate, one device | 160 fingers of 3 um at 0.15 um, contacted at both ends | 964 ohm of poly a finger, 241 + 76 = 317 ohm a finger, 1.98 ohm a device | 275 ohm a finger, 1.92 ohm a device | 2 ohm |
+| pair gate, one device | 160 fingers of 3 um at 0.15 um, contacted at both ends with three contact rows | 964 ohm of poly a finger, 241 + 76 = 317 ohm a finger, 1.98 ohm a device | 275 ohm a finger, 1.92 ohm a device | 2 ohm |
 | varactor gate, one side | 380 fingers of 2 um at 0.15 um, contacted at both ends | 643 ohm a finger, 161 + 76 = 237 ohm a finger, 0.62 ohm a side | 199 to 206 ohm a finger, 0.68 ohm a side | 1 ohm with the source-drain straps |
-| varactor source and drain straps | met2 risers to vctrl rails between the two rows | | from the vctrl port to all 800 source and drain terminals tied, 0.79 ohm; the resistance between the two halves' channels is not computed yet | (in the row above) |
+| varactor source and drain straps | met2 risers to vctrl rails between the two rows | | 0.580 ohm between the two halves' channels, most of it the p+ diffusion contacts, so 0.68 + 0.29 = 0.97 ohm a side with the gate | 1 ohm a side with the gate |
 | latch clock finger | 3.75 um at 0.15 um, one end | 602 + 152 = 754 ohm on 6.6 fF, 32 GHz | 711 to 751 ohm, 32 GHz at worst | pole above 29 GHz |
 | latch data finger | 2.75 um at 0.15 um, one end | 442 + 152 = 594 ohm on 4.9 fF, 55 GHz | 561 to 603 ohm, 54 GHz at worst | pole above 29 GHz |
 | buffer input finger | 3 um at 0.3 um, one end | 241 + 152 = 393 ohm on 9.1 fF, 45 GHz | 323 to 354 ohm, 49 GHz at worst | pole above 29 GHz |
@@ -19,6 +19,8 @@ Magic puts a finger's gate node at the middle of the finger, so it reads R/2 of 
 | bank switch straps, MIM to channel, per side | via2 and via3 in one column a strip under met3 and met4 sheets | bit 3: 0.68 ohm at nominal, 1.14 ohm at Magic's high-end contact and via values | 0.28 (bit 0) to 0.38 (bit 3) of the bit's on-resistance, 0.47 in the range bank | 0.1 of the on-resistance, missed |
 | tank bus, per side | not drawn: the assembly (hq_tank) is not drawn yet | | | 0.02 ohm |
 | reference diode to the tail's mean source | not built: the reference diode still sits in hq_bias | | | 1 mV |
+
+Magic merges a continuous row of poly contacts into one contact and joins a long via array at one point, so each finger has its own contact column and the via arrays along the gate bars are laid as short islands. The varactor's strap path is set by its p+ diffusion contacts, which do not shrink with finger width, and that is why its fingers are 2 um where 2.5 um would read over 1 ohm. The pair's drains read 1.32 ohm from tank_p with all tied, and the path from one device's sources to the other's 2.04 ohm.
 
 The bank straps are set by the diffusion contacts. At Magic's values the licon to n+ diffusion alone costs about 0.19 of the on-resistance per side for any finger width, and the bank's Q with resistance extracted is therefore about 44 at best with today's switch widths. Meeting the strap row needs about 1.5 times (capacitor bank) and 1.6 times (range bank) the switch width, which adds off residue to the tank and narrows the tuning span. That is a design change that is not made yet, and both rows stay on the pending list.
 
