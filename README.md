@@ -78,7 +78,7 @@ Every leaf is drawn with its fingers sized to the resistance budget of the layou
 | hq_vco_core: transconductance of one pair device | 41 mS min | 28.106 mS (28.106 to 32.557) | ff_hot | missed |
 | hq_bias: current with en low | 10 uA max | 3.22988 uA (1.5569 to 3.2299) | ff_hot | met |
 
-The I/Q stretch row (1 degree) is printed and gates nothing; it reads 1.31 deg against 1 deg, missed, the same figure as the I/Q error row. The phase noise stretch row (-116 dBc/Hz) is met by the same estimate. The four planted faults are caught in R10: vco_tail_off (the VCO tail gate on vdd) fails function_tt, inductor_halves (each half of the bench inductor given the whole 2 nH) fails model_high at 43.9%, band_window_short (each count window one reference period short) fails band_select_bench with 5006 failed checks, and capbank_plate_short (the bit 0 bottom plates drawn short of their switch buses) fails the lvs of hq_capbank.
+The I/Q stretch row (1 degree) is printed and gates nothing. It reads 1.31 deg, the figure of the I/Q error row, and is missed. The phase noise stretch row (-116 dBc/Hz) is met by the same estimate. The four planted faults are caught in R10: vco_tail_off (the VCO tail gate on vdd) fails function_tt, inductor_halves (each half of the bench inductor given the whole 2 nH) fails model_high at 43.9%, band_window_short (each count window one reference period short) fails band_select_bench with 5006 failed checks, and capbank_plate_short (the bit 0 bottom plates drawn short of their switch buses) fails the lvs of hq_capbank.
 
 The redraw took the whole circuit from 794 to 1794 extracted devices, since every finger is its own device. The four tank cells therefore sign off on their extraction with identical parallel fingers merged into one device of m fingers, which is exact and about five times faster (layout notes). With resistance extracted, the tank cells and the divider still lose more than `make rc` allows, and the banks' Q misses its row. The row `rc` in `signoff/pending` gives the figures.
 
@@ -103,7 +103,7 @@ R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machi
 | hq_capbank | capbank | 3 | 0.0 |
 | hq_rangebank | rangebank | 3 | 0.0 |
 
-The command benches (model, flow, band_select) write no ngspice log and are not in this table; the model bench printed about 35 s of CPU a corner in R10, and the flow takes about 5 min of CPU.
+The command benches (model, flow, band_select) write no ngspice log of their own and are not in this table. The model bench printed about 35 s of CPU a corner in `make table` on commit 02e474b, and the flow took 4 min 54 s of CPU in run F1.
 
 ## Set-up
 
