@@ -4,21 +4,15 @@ import sys
 
 import numpy as np
 
-from hunter_quad.merge import number
+from hunter_quad.merge import logical_lines, number
 
 TERMINALS = {"d": 0, "g": 1, "s": 2, "b": 3}
 
 
 def parse(text):
     """Resistors and devices of one flat extracted subcircuit, with its ports."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
     ports, resistors, devices = None, [], []
-    for line in lines:
+    for line in logical_lines(text):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

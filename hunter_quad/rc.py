@@ -2,6 +2,7 @@ import argparse
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -72,9 +73,9 @@ def write_configs(root, folder, case, alone=None):
     """Capacitance-only and resistance copies of a case's configuration, with the same time bound."""
     source = root / "signoff" / f"{case.config}.toml"
     text = source.read_text()
-    library = re.search(r'(?m)^cells\s*=\s*\[([^\]]*)\]', text)
-    listed = set(re.findall(r'"([^"]+)"', library.group(1))) if library else set()
-    entries = set(re.findall(r'(?m)^\[\[cell\]\]\s*\nname\s*=\s*"([^"]+)"', text))
+    config = tomllib.loads(text)
+    listed = set(config.get("library", {}).get("cells", []))
+    entries = {entry["name"] for entry in config.get("cell", [])}
     cells = [cell for cell in RC_CELLS if cell in listed | entries and alone in (None, cell)]
     if not cells:
         raise ValueError(f"{source} lists none of {[alone] if alone else RC_CELLS}")
