@@ -172,10 +172,10 @@ The rows below complete R4 and R5, and add the review of the drawn leaves with t
      - Fix, or reason for none
      - Covered by
    * - R4.1
-     - At ff, -40 C and 1.98 V with low passives, range 1, code 15, vctrl 0.3 V, the positive tank peak reaches 604.6 mV against 550 mV. No corner or crossing ran cold at high supply.
+     - At ff, -40 C and 1.98 V with low passives, range 0, code 15, vctrl 0.3 V, the positive tank peak reaches 577.8 mV against 550 mV (stress bench, commit 4908788). No sign-off corner is cold at high supply.
      - major
      - A supply-regulated tail, with the stress rows also run at -40 C at every corner and a crossing at ff, -40 C and 1.98 V. Not built yet.
-     - Nothing yet. The regulated tail stands in ``signoff/pending`` under not built.
+     - Nothing in CI. The figure stands in the pending row ``regulated_tail``.
    * - R4.2
      - Pair gates, varactor gates and bank trunks carry resistance that the capacitance-only extraction cannot see. Lumped at the leaf ports, they took the floor case from 328 mV to 126 mV.
      - major

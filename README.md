@@ -30,31 +30,31 @@ The VCO tail reference follows both the range pin and the bank code. The tank's 
 
 ## Results
 
-Every leaf is drawn with its fingers sized to the resistance budget of the layout notes, and hq_divider is drawn as the parent of the coupler and the two latches. Each figure below comes from the extraction (capacitance only) unless its source says otherwise. hq_tank and the whole hunter_quad cell are not drawn yet, so hunter_quad keeps estimated wire loads for the tank bus and the routes between the blocks. Every figure comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b (2026-12-24), which ended with every configuration SIGNOFF PASS or SIGNOFF OPEN on listed rows, and hunter_quad, which holds every locked row, SIGNOFF PASS. Later commits changed documents, the pending list and the outside-CI scripts only. Each result is the worst case over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the spread over every case in brackets. The datasheet in doc/ gives the figures by use case and the runs outside CI.
+Every leaf is drawn with its fingers sized to the resistance budget of the layout notes, and hq_divider is drawn as the parent of the coupler and the two latches. Each figure below comes from the extraction (capacitance only) unless its source says otherwise. hq_tank and the whole hunter_quad cell are not drawn yet, so hunter_quad keeps estimated wire loads for the tank bus and the routes between the blocks. Every figure comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b (2026-12-24), which ended with every configuration SIGNOFF PASS or SIGNOFF OPEN on listed rows, and hunter_quad, which holds every locked row, SIGNOFF PASS. Later commits changed documents, the pending list and the outside-CI scripts only. Each result is the worst case over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the spread over every case in brackets, except the rows marked tt only. The specification sets power, phase noise and the mismatch rows at typical, and no analog corner bears on the logic and flow rows. The datasheet in doc/ gives the figures by use case and the runs outside CI.
 
 | Figure | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | Q lag behind I, whole circuit from enable | 80 to 100 deg | 90.028 deg (89.987 to 90.028) | ss_cold, range 1 | met |
 | Start-up from enable | 100 ns max | 42.03 ns (28.88 to 42.03) | ss_cold, range 0 | met |
 | Output swing, differential, 40 fF per side | 400 mV min | 741.3 mV (741.3 to 846.9) | ff_hot, range 0 | met |
-| Power, oscillating | 36 mW max | 30.3225 mW (28.2 to 30.323) | tt, range 0 | met |
+| Power, oscillating | 36 mW max | 30.3225 mW (28.2 to 30.323) | tt only, range 0 | met |
 | 2.1 GHz inside the tuning span | 0 MHz min | 42.22 MHz (42.22 to 58.86) | ff_hot | met |
 | 2.5 GHz inside the tuning span | 0 MHz min | 71.05 MHz (71.05 to 88.7) | ff_hot | met |
 | Divider ratio, 1.8 to 2.9 GHz in | 1.99 to 2.01 | 1.99939 (1.9994 to 2) | ss_cold, 1.8 GHz | met |
-| I/Q error, mean plus three sigma, 30 samples | -3 to 3 deg | -1.306517 deg (-1.3065 to 1.3045) | tt, 2.5 GHz | met |
+| I/Q error, mean plus three sigma, 30 samples | -3 to 3 deg | -1.306517 deg (-1.3065 to 1.3045) | tt only, 2.5 GHz | met |
 | Model against transistors, range 0, code 8, vctrl 0.9 V | 2 % max | 0.175 % (0.056 to 0.175) | tt | met |
 | Model against transistors, range 1, code 8, vctrl 0.9 V | 2 % max | 0.362 % (0.137 to 0.362) | ss_cold | met |
-| Phase noise at 1 MHz offset, 1.25 GHz output (estimate) | -110 dBc/Hz max | -129.12 dBc/Hz (-129.12) | tt | met |
-| Band-select bench failures | 0 max | 0 (0) | tt | met |
-| Outputs unknown after reset | 0 max | 0 (0) | tt | met |
-| Routing violations, stock sky130hd flow | 0 max | 0 (0) | tt | met |
-| Worst slack, slow corner, 5% derate | 0 ns min | 0.1464 ns (0.1464) | tt | met |
-| Worst slack, fast corner, 5% derate | 0 ns min | 0.1126 ns (0.1126) | tt | met |
+| Phase noise at 1 MHz offset, 1.25 GHz output (estimate) | -110 dBc/Hz max | -129.12 dBc/Hz (-129.12) | tt only | met |
+| Band-select bench failures | 0 max | 0 (0) | tt only | met |
+| Outputs unknown after reset | 0 max | 0 (0) | tt only | met |
+| Routing violations, stock sky130hd flow | 0 max | 0 (0) | tt only | met |
+| Worst slack, slow corner, 5% derate | 0 ns min | 0.1464 ns (0.1464) | tt only | met |
+| Worst slack, fast corner, 5% derate | 0 ns min | 0.1126 ns (0.1126) | tt only | met |
 | Tank over output frequency, whole circuit | 1.99 to 2.01 | 1.99978 (1.9998 to 2) | ss_cold, range 0 | met |
 | Tank amplitude per side, code 15 | 300 mV min | 312.3 mV (312.3 to 457) | ss_cold, range 0 | met |
 | Least successive output phase step | 80 deg min | 89.945 deg (89.945 to 89.967) | ss_cold, range 1 | met |
 | Greatest successive output phase step | 100 deg max | 90.082 deg (90.064 to 90.082) | ff_hot, range 1 | met |
-| Worst step error (out180-out270 of three), 30 samples | -3 to 3 deg | 1.598827 deg (-1.2364 to 1.5988) | tt, 2.5 GHz | met |
+| Worst step error (out180-out270 of three), 30 samples | -3 to 3 deg | 1.598827 deg (-1.2364 to 1.5988) | tt only, 2.5 GHz | met |
 | Divider ratio at 0.225 V drive per side, 1.8 to 3.2 GHz | 1.99 to 2.01 | 2.00441 (1.9989 to 2.0044) | ss_cold, 3.2 GHz | met |
 | Clock amplitude at the latch gates, 0.3 V drive | 255 mV min | 257.1 mV (257.1 to 268.7) | ff_hot, 2.9 GHz | met |
 | Clock share of the tank-node amplitude | 85 % min | 91 % (91 to 93) | ff_hot, 1.8 GHz | met |
@@ -77,6 +77,8 @@ Every leaf is drawn with its fingers sized to the resistance budget of the layou
 | hq_varactor: large-signal span, vctrl 0.3 to 1.5 V | 0.25 pF min | 0.551487 pF (0.55149 to 0.62426) | ff_hot | met |
 | hq_vco_core: transconductance of one pair device | 41 mS min | 28.106 mS (28.106 to 32.557) | ff_hot | missed |
 | hq_bias: current with en low | 10 uA max | 3.22988 uA (1.5569 to 3.2299) | ff_hot | met |
+
+At ff_hot the top bench draws 37.06 mW in range 0 and 34.08 mW in range 1 (signoff sim of the top bench at ff_hot, commit 4908788, whose circuits are those of 7ca271b). The 36 mW limit binds at typical alone, so no row judges these.
 
 The I/Q stretch row (1 degree) is printed and gates nothing. It reads 1.31 deg, the figure of the I/Q error row, and is missed. The phase noise stretch row (-116 dBc/Hz) is met by the same estimate. The four planted faults are caught in R10: vco_tail_off (the VCO tail gate on vdd) fails function_tt, inductor_halves (each half of the bench inductor given the whole 2 nH) fails model_high at 43.9%, band_window_short (each count window one reference period short) fails band_select_bench with 5006 failed checks, and capbank_plate_short (the bit 0 bottom plates drawn short of their switch buses) fails the lvs of hq_capbank.
 

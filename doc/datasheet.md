@@ -2,7 +2,7 @@
 
 Hunter-Quad is a quadrature clock source on SKY130 for the half-rate receiver of an optical link. An all-pMOS LC VCO runs at 2.1 GHz (range 0) or 2.5 GHz (range 1) on an off-layout 2 nH inductor of Q 8. A master-slave divider of two tail-less CML latches halves the VCO frequency, and four CML buffers deliver the phases 0, 90, 180 and 270 degrees at 1.05 or 1.25 GHz into 40 fF per side. A 4-bit bank code trims the tank, and vctrl tunes it within a band. The band-select logic (sky130hd standard cells) searches the code at power-up against a 25 MHz reference while the receiver holds vctrl at 0.9 V.
 
-The VCO tail follows both the range pin and the bank code, so that the tank peaks stay inside the device bounds at every code. With en low, every mirror gate is pulled to its off rail and the IP draws only leakage.
+The VCO tail follows both the range pin and the bank code, so that the tank peaks stay inside the device bounds at every code at the three sign-off corners. The tail mirror hangs on vdd, so at ff, 1.98 V and -40 C the positive tank peak exceeds its 550 mV bound (see Missed rows). With en low, every mirror gate is pulled to its off rail and the IP draws only leakage.
 
 ![The four output phases](plots/phases.png)
 
@@ -53,31 +53,31 @@ The VCO tables that the testbench closes its loop around come from the model at 
 
 ## Performance
 
-Each figure comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b, and is the worst case over the three sign-off corners unless a corner is named, with the spread over every case in brackets. The analog blocks are every drawn leaf and the drawn divider, extracted for capacitance. The tank cells are simulated from their merged extraction, which simulates exactly as Magic's netlist (see the layout notes). hunter_quad itself is not drawn, so it keeps estimated loads for the tank bus and the routes between the blocks. The model rows come from the model (the frequency error against the extracted transistors, the phase noise as an estimate), and the band-select and flow rows from Icarus and OpenROAD on the RTL. DRC runs the kit's KLayout deck and Magic's full rules on every drawn cell; antenna and density rules are not run.
+Each figure comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b, and is the worst case over the three sign-off corners, with the spread over every case in brackets. The rows marked tt only are taken at typical alone. The specification sets power, phase noise and the mismatch rows there, and no analog corner bears on the logic and flow rows. The analog blocks are every drawn leaf and the drawn divider, extracted for capacitance. The tank cells are simulated from their merged extraction, which simulates exactly as Magic's netlist (see the layout notes). hunter_quad itself is not drawn, so it keeps estimated loads for the tank bus and the routes between the blocks. The model rows come from the model (the frequency error against the extracted transistors, the phase noise as an estimate), and the band-select and flow rows from Icarus and OpenROAD on the RTL. DRC runs the kit's KLayout deck and Magic's full rules on every drawn cell; antenna and density rules are not run.
 
 | Figure | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | Q lag behind I, whole circuit from enable | 80 to 100 deg | 90.028 deg (89.987 to 90.028) | ss_cold, range 1 | met |
 | Start-up from enable | 100 ns max | 42.03 ns (28.88 to 42.03) | ss_cold, range 0 | met |
 | Output swing, differential, 40 fF per side | 400 mV min | 741.3 mV (741.3 to 846.9) | ff_hot, range 0 | met |
-| Power, oscillating | 36 mW max | 30.3225 mW (28.2 to 30.323) | tt, range 0 | met |
+| Power, oscillating | 36 mW max | 30.3225 mW (28.2 to 30.323) | tt only, range 0 | met |
 | 2.1 GHz inside the tuning span | 0 MHz min | 42.22 MHz (42.22 to 58.86) | ff_hot | met |
 | 2.5 GHz inside the tuning span | 0 MHz min | 71.05 MHz (71.05 to 88.7) | ff_hot | met |
 | Divider ratio, 1.8 to 2.9 GHz in | 1.99 to 2.01 | 1.99939 (1.9994 to 2) | ss_cold, 1.8 GHz | met |
-| I/Q error, mean plus three sigma, 30 samples | -3 to 3 deg | -1.306517 deg (-1.3065 to 1.3045) | tt, 2.5 GHz | met |
+| I/Q error, mean plus three sigma, 30 samples | -3 to 3 deg | -1.306517 deg (-1.3065 to 1.3045) | tt only, 2.5 GHz | met |
 | Model against transistors, range 0, code 8, vctrl 0.9 V | 2 % max | 0.175 % (0.056 to 0.175) | tt | met |
 | Model against transistors, range 1, code 8, vctrl 0.9 V | 2 % max | 0.362 % (0.137 to 0.362) | ss_cold | met |
-| Phase noise at 1 MHz offset, 1.25 GHz output (estimate) | -110 dBc/Hz max | -129.12 dBc/Hz (-129.12) | tt | met |
-| Band-select bench failures | 0 max | 0 (0) | tt | met |
-| Outputs unknown after reset | 0 max | 0 (0) | tt | met |
-| Routing violations, stock sky130hd flow | 0 max | 0 (0) | tt | met |
-| Worst slack, slow corner, 5% derate | 0 ns min | 0.1464 ns (0.1464) | tt | met |
-| Worst slack, fast corner, 5% derate | 0 ns min | 0.1126 ns (0.1126) | tt | met |
+| Phase noise at 1 MHz offset, 1.25 GHz output (estimate) | -110 dBc/Hz max | -129.12 dBc/Hz (-129.12) | tt only | met |
+| Band-select bench failures | 0 max | 0 (0) | tt only | met |
+| Outputs unknown after reset | 0 max | 0 (0) | tt only | met |
+| Routing violations, stock sky130hd flow | 0 max | 0 (0) | tt only | met |
+| Worst slack, slow corner, 5% derate | 0 ns min | 0.1464 ns (0.1464) | tt only | met |
+| Worst slack, fast corner, 5% derate | 0 ns min | 0.1126 ns (0.1126) | tt only | met |
 | Tank over output frequency, whole circuit | 1.99 to 2.01 | 1.99978 (1.9998 to 2) | ss_cold, range 0 | met |
 | Tank amplitude per side, code 15 | 300 mV min | 312.3 mV (312.3 to 457) | ss_cold, range 0 | met |
 | Least successive output phase step | 80 deg min | 89.945 deg (89.945 to 89.967) | ss_cold, range 1 | met |
 | Greatest successive output phase step | 100 deg max | 90.082 deg (90.064 to 90.082) | ff_hot, range 1 | met |
-| Worst step error (out180-out270 of three), 30 samples | -3 to 3 deg | 1.598827 deg (-1.2364 to 1.5988) | tt, 2.5 GHz | met |
+| Worst step error (out180-out270 of three), 30 samples | -3 to 3 deg | 1.598827 deg (-1.2364 to 1.5988) | tt only, 2.5 GHz | met |
 | Divider ratio at 0.225 V drive per side, 1.8 to 3.2 GHz | 1.99 to 2.01 | 2.00441 (1.9989 to 2.0044) | ss_cold, 3.2 GHz | met |
 | Clock amplitude at the latch gates, 0.3 V drive | 255 mV min | 257.1 mV (257.1 to 268.7) | ff_hot, 2.9 GHz | met |
 | Clock share of the tank-node amplitude | 85 % min | 91 % (91 to 93) | ff_hot, 1.8 GHz | met |
@@ -100,6 +100,8 @@ Each figure comes from run R10, `bash .ci/run` with an empty HOME in a clean clo
 | hq_varactor: large-signal span, vctrl 0.3 to 1.5 V | 0.25 pF min | 0.551487 pF (0.55149 to 0.62426) | ff_hot | met |
 | hq_vco_core: transconductance of one pair device | 41 mS min | 28.106 mS (28.106 to 32.557) | ff_hot | missed |
 | hq_bias: current with en low | 10 uA max | 3.22988 uA (1.5569 to 3.2299) | ff_hot | met |
+
+At ff_hot the top bench draws 37.06 mW in range 0 and 34.08 mW in range 1 (signoff sim of the top bench at ff_hot, commit 4908788, whose circuits are those of 7ca271b). The 36 mW limit binds at typical alone, so no row judges these.
 
 The phase noise is an estimate. ngspice has no periodic noise analysis, so the model takes the core's noise from `.noise` at its operating point, the tank Q from the block runs, and applies Leeson's expression at the 2.5 GHz VCO, less 6 dB for the divide-by-two. The flicker region is not modelled, and the tail's own noise term is not in it yet.
 
@@ -145,6 +147,7 @@ Every binding row that missed stands in the project's pending list with its reas
 - **Latch amplitude (hq_latch).** 517 mV at tt and 2.5 GHz against 600 mV in the latch redrawn with short fingers (586.8 mV before). The short fingers carry about 8% less current per um than the vclk replica's wide ones, and the strips of the extra fingers add wiring (22.5 fF on each output against 15.6 fF). Three placements of the latch's port band were tried (518.7, 521.7 and 517.3 mV). A wider clock device pulled the clock amplitude under its row at ff_hot. Drawing the vclk replica in hq_bias with the latch's finger width is the next step. The whole circuit still divides at every corner, and the I/Q rows are met.
 - **Pair transconductance (hq_vco_core).** 27.5 mS at ff_hot against the 41 mS that one device of the budget assumed. The code-15 tail was lowered to hold the tank peaks inside the device bounds. Tank amplitude and start-up hold at every corner with this pair.
 - **Resistance extracted.** The bank Q rows and the divider at 2.9 and 3.2 GHz miss with resistance extracted (see above).
+- **Tank peak at ff, 1.98 V and -40 C.** At this crossing, with low passives, the positive tank peak reaches 577.8 mV against 550 mV (range 0, code 15, vctrl 0.3 V), and the off switches see at most 2.388 V from drain to gate against 2.45 V (range 1, code 15, vctrl 0.3 V). Both come from signoff sim of the stress bench at ff_hot with temp -40, commit 4908788. No sign-off corner is cold at high supply, and the supply-regulated tail of later work is meant to hold the swing there.
 - **Outside the sign-off corners.** `make crossings` has not been run on the redrawn leaves. On commit 3d3f015 it missed five rows, which are listed in the note on crossings and mismatch.
 
 ## Plots

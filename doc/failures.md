@@ -156,3 +156,8 @@ The model's VCO tables were not yet in this tree, so every bench run below used 
 - **Bank Q with resistance still under 50.** After the redraw the capacitor bank's Q at code 15 with resistance extracted is 34.1 at ss_cold (12.9 at tt before) and the range bank's 30.7 (14.7 at ss_cold before), against 68.3 and 67.3 at tt with capacitance only. The switch straps read 0.28 to 0.47 of each switch's on-resistance per side against 0.1. Three attempts were made: tapped buses and a new crossover at the axis (bit 3 at 0.47 of its on-resistance), met3 and met4 sheets over each switch half (0.42), and one via column a strip (0.41, the figures above). Magic reads the licon to n+ diffusion at 185 ohm a cut, which alone costs about 0.19 of the on-resistance for any finger width. Meeting the row needs about 1.5 times the switch width, which adds off residue to the tank, and that change is not made.
 - **Extraction slowed the tank benches by 3.5 times.** The short fingers took the whole circuit from 794 to 1794 extracted devices, and the top bench at tt went from 223 s to 766 s of CPU. CI would have needed well over its 180 CPU-minutes. The four tank cells now sign off on their extraction with identical parallel fingers merged into one device of m fingers, which gives the same figures in a fifth of the time (see the layout notes).
 - **The bands moved down after the redraw.** The pair's and varactor's gate sheets and risers added about 390 fF of wiring to each tank node, and the best codes at tt fell from 8 and 8 to 3 and 4 (tuning bench at tt, commit 75711b5). The tuning rows still hold, and the bands are not re-centred yet.
+
+## Documents
+
+- **Power read as a worst case over the corners.** The README and the datasheet called every result the worst over tt, ss_cold and ff_hot, but the power row binds at tt alone, and ff_hot draws 37.06 mW in range 0 (signoff sim of the top bench at ff_hot, commit 4908788). Both tables now mark the rows taken at typical alone as tt only and give the ff_hot power under the table.
+- **Device bounds claimed beyond the sign-off corners.** The datasheet said that the tail kept the tank peaks inside the device bounds at every code, beside operating conditions of 1.62 to 1.98 V and -40 to 85 C. The stress bench runs only at the sign-off corners, none of them cold at high supply, and at ff, 1.98 V and -40 C the positive peak reaches 577.8 mV against 550 mV (signoff sim of the stress bench at ff_hot with temp -40, commit 4908788). The sentence now holds for the sign-off corners, and the crossing's figures stand under Missed rows and in the pending row regulated_tail.
