@@ -30,7 +30,7 @@ The VCO tail reference follows both the range pin and the bank code. The tank's 
 
 ## Results
 
-Every leaf is drawn with its fingers sized to the resistance budget of the layout notes, and hq_divider is drawn as the parent of the coupler and the two latches. Each figure below comes from the extraction (capacitance only) unless its source says otherwise. hq_tank and the whole hunter_quad cell are not drawn yet, so hunter_quad keeps estimated wire loads for the tank bus and the routes between the blocks. Every figure comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b (2026-12-24), which ended with every configuration SIGNOFF PASS or SIGNOFF OPEN on listed rows, and hunter_quad, which holds every locked row, SIGNOFF PASS. Later commits changed documents, the pending list and the outside-CI scripts only. Each result is the worst case over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the spread over every case in brackets, except the rows marked tt only. The specification sets power, phase noise and the mismatch rows at typical, and no analog corner bears on the logic and flow rows. The datasheet in doc/ gives the figures by use case and the runs outside CI.
+Every leaf is drawn with its fingers sized to the resistance budget of the layout notes, and hq_divider is drawn as the parent of the coupler and the two latches. Each figure below comes from the extraction (capacitance only) unless its source says otherwise. hq_tank and the whole hunter_quad cell are not drawn yet, so hunter_quad keeps estimated wire loads for the tank bus and the routes between the blocks. Every figure in the table comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b (2026-12-24), which ended with every configuration SIGNOFF PASS or SIGNOFF OPEN on listed rows, and hunter_quad, which holds every locked row, SIGNOFF PASS. Later commits changed documents, the pending list and the outside-CI scripts only. Each result is the worst case over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the spread over every case in brackets, except the rows marked tt only. The specification sets power, phase noise and the mismatch rows at typical, and no analog corner bears on the logic and flow rows. The datasheet in doc/ gives the figures by use case and the runs outside CI.
 
 | Figure | Limit | Result | Where | Status |
 |---|---|---|---|---|
