@@ -84,7 +84,7 @@ The I/Q stretch row (1 degree) is printed and gates nothing. It reads 1.31 deg, 
 
 The redraw took the whole circuit from 794 to 1794 extracted devices, since every finger is its own device. The four tank cells therefore sign off on their extraction with identical parallel fingers merged into one device of m fingers, which is exact and about five times faster (layout notes). With resistance extracted, the tank cells and the divider still lose more than `make rc` allows, and the banks' Q misses its row. The row `rc` in `signoff/pending` gives the figures.
 
-R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machine with nothing else running, and 133.5 min of CPU time (132.2 user and 1.3 system). Run R9, the same on commit 2c06335 with make rc and other simulations sharing the machine, took 3334 s and 158.4 min of CPU, and missed tank_amplitude at ss_cold in range 0 (298.8 mV), which the range 0 tail leg of commit 69c8616 mends. The wall time of each one-thread run, summed per bench (R10, from the run folders' file times), was:
+R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machine with nothing else running, and 133.5 min of CPU time (132.2 user and 1.3 system). Run R9, the same on commit 2c06335 with make rc and other simulations sharing the machine, took 3334 s and 158.4 min of CPU, and missed tank_amplitude at ss_cold in range 0 (298.8 mV), which the range 0 tail leg of commit 69c8616 mends. Run R11, `bash .ci/run` with an empty HOME in a clean clone of commit b425c85 (the circuits of R10) on an 8-core machine with 2.0 GHz Xeon cores and nothing else running, ended with the same verdicts but took 2744 s and 285.2 min of CPU (283.0 user and 2.2 system), over the 180 min that CI allows. Each bench of more than a minute took 1.9 to 2.5 times its R10 time there (the iq bench 106.5 min against 53.2, summed over its one-thread runs). The wall time of each one-thread run, summed per bench (R10, from the run folders' file times), was:
 
 | Configuration | Bench | Runs | Minutes |
 |---|---|---|---|
