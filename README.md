@@ -84,28 +84,28 @@ The I/Q stretch row (1 degree) is printed and gates nothing. It reads 1.31 deg, 
 
 The redraw took the whole circuit from 794 to 1794 extracted devices, since every finger is its own device. The four tank cells therefore sign off on their extraction with identical parallel fingers merged into one device of m fingers, which is exact and about five times faster (layout notes). With resistance extracted, the tank cells and the divider still lose more than `make rc` allows, and the banks' Q misses its row. The row `rc` in `signoff/pending` gives the figures.
 
-R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machine with nothing else running, and 133.5 min of CPU time (132.2 user and 1.3 system). Run R9, the same on commit 2c06335 with make rc and other simulations sharing the machine, took 3334 s and 158.4 min of CPU, and missed tank_amplitude at ss_cold in range 0 (298.8 mV), which the range 0 tail leg of commit 69c8616 mends. Run R11, `bash .ci/run` with an empty HOME in a clean clone of commit b425c85 (the circuits of R10) on an 8-core machine with 2.0 GHz Xeon cores and nothing else running, ended with the same verdicts but took 2744 s and 285.2 min of CPU (283.0 user and 2.2 system), over the 180 min that CI allows. Each bench of more than a minute took 1.9 to 2.5 times its R10 time there (the iq bench 106.5 min against 53.2, summed over its one-thread runs). The wall time of each one-thread run, summed per bench (R10, from the run folders' file times), was:
+R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machine with nothing else running, and 133.5 min of CPU time (132.2 user and 1.3 system). Run R9, the same on commit 2c06335 with make rc and other simulations sharing the machine, took 3334 s and 158.4 min of CPU, and missed tank_amplitude at ss_cold in range 0 (298.8 mV), which the range 0 tail leg of commit 69c8616 mends. Run R11, `bash .ci/run` with an empty HOME in a clean clone of commit b425c85 (the circuits of R10) on an 8-core machine with 2.0 GHz Xeon cores and nothing else running, ended with the same verdicts but took 2744 s and 285.2 min of CPU (283.0 user and 2.2 system), over the 180 min that CI allows. Each bench of more than a minute took 1.9 to 2.5 times its R10 time there (the iq bench 106.5 min against 53.2, summed over its one-thread runs). The wall time of each one-thread run, summed per bench (from the run folders' file times), was:
 
-| Configuration | Bench | Runs | Minutes |
-|---|---|---|---|
-| hunter_quad | iq | 60 | 53.2 |
-| hunter_quad | divider | 21 | 18.0 |
-| hunter_quad | stress | 36 | 10.5 |
-| hunter_quad | top | 6 | 9.5 |
-| hunter_quad | tuning | 3 | 6.8 |
-| hunter_quad | enable | 3 | 6.2 |
-| hq_divider | iq | 6 | 5.7 |
-| hq_coupler | coupler | 6 | 4.9 |
-| hq_latch | latch | 6 | 4.2 |
-| hunter_quad | fault top | 2 | 3.0 |
-| hq_varactor | varactor | 3 | 2.4 |
-| hq_buffer | buffer | 6 | 0.5 |
-| hq_vco_core | core | 3 | 0.1 |
-| hq_bias | bias_off | 3 | 0.1 |
-| hq_capbank | capbank | 3 | 0.0 |
-| hq_rangebank | rangebank | 3 | 0.0 |
+| Configuration | Bench | Runs | Minutes, R10 | Minutes, R11 |
+|---|---|---|---|---|
+| hunter_quad | iq | 60 | 53.2 | 106.5 |
+| hunter_quad | divider | 21 | 18.0 | 38.9 |
+| hunter_quad | stress | 36 | 10.5 | 24.9 |
+| hunter_quad | top | 6 | 9.5 | 19.9 |
+| hunter_quad | tuning | 3 | 6.8 | 14.9 |
+| hunter_quad | enable | 3 | 6.2 | 15.6 |
+| hq_divider | iq | 6 | 5.7 | 11.1 |
+| hq_coupler | coupler | 6 | 4.9 | 12.1 |
+| hq_latch | latch | 6 | 4.2 | 10.5 |
+| hunter_quad | fault top | 2 | 3.0 | not summed |
+| hq_varactor | varactor | 3 | 2.4 | 5.4 |
+| hq_buffer | buffer | 6 | 0.5 | 0.7 |
+| hq_vco_core | core | 3 | 0.1 | 0.2 |
+| hq_bias | bias_off | 3 | 0.1 | 0.1 |
+| hq_capbank | capbank | 3 | 0.0 | 0.1 |
+| hq_rangebank | rangebank | 3 | 0.0 | 0.1 |
 
-The command benches (model, flow, band_select) write no ngspice log of their own and are not in this table. The model bench printed about 35 s of CPU a corner in `make table` on commit 02e474b, and the flow took 4 min 54 s of CPU in run F1.
+The command benches (model, flow, band_select) write no ngspice log of their own and are not in this table. R11's fault runs were not summed before its build folder was removed. The model bench printed about 35 s of CPU a corner in `make table` on commit 02e474b, and the flow took 4 min 54 s of CPU in run F1.
 
 ## Set-up
 
