@@ -6,7 +6,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim check venv test layout extracted signoff table crossings mismatch rc rc-split plots clean
+.PHONY: sim check venv test layout licon15 extracted signoff table crossings mismatch rc rc-split plots clean
 
 # both ranges side by side, each in its own folder
 sim: venv extracted
@@ -30,6 +30,10 @@ DRAWN := $(basename $(notdir $(filter-out layout/primitives.py,$(wildcard layout
 layout:
 	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py build/layout || exit 1; done
 
+# licon.15 (npc 0.1 um around each poly licon) on every drawn cell, which signoff's deck does not hold
+licon15: venv layout
+	$(VENV)/bin/python -m hunter_quad.licon15 $(foreach cell,$(DRAWN),build/layout/$(cell).gds) --out build/licon15
+
 # The tank cells' capacitance-only extractions with each set of identical parallel fingers as one
 # device of m fingers, which simulates exactly as Magic's netlist and about five times as fast.
 # signoff/hunter_quad.toml signs off on these; each leaf's own configuration keeps Magic's netlist.
@@ -46,7 +50,7 @@ extracted: layout
 signoff: venv extracted
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test licon15 signoff
 
 # the band-select testbench's VCO tables, from the model bench at the sign-off corners; the
 # sim's verdict is left aside, because table_stale fails whenever the tables are due
