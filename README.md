@@ -30,7 +30,7 @@ The VCO tail reference follows both the range pin and the bank code. The tank's 
 
 ## Results
 
-Every leaf is drawn with its fingers sized to the resistance budget of the layout notes, and hq_divider is drawn as the parent of the coupler and the two latches. Each figure below comes from the extraction (capacitance only) unless its source says otherwise. hq_tank and the whole hunter_quad cell are not drawn yet, so hunter_quad keeps estimated wire loads for the tank bus and the routes between the blocks. Every figure in the table comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b (2026-12-24), which ended with every configuration SIGNOFF PASS or SIGNOFF OPEN on listed rows, and hunter_quad, which holds every locked row, SIGNOFF PASS. Later commits changed documents, the pending list and the outside-CI scripts only. Each result is the worst case over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the spread over every case in brackets, except the rows marked tt only. The specification sets power, phase noise and the mismatch rows at typical, and no analog corner bears on the logic and flow rows. The datasheet in doc/ gives the figures by use case and the runs outside CI.
+Every leaf is drawn with its fingers sized to the resistance budget of the layout notes, and hq_divider is drawn as the parent of the coupler and the two latches. Each figure below comes from the extraction (capacitance only) unless its source says otherwise. hq_tank and the whole hunter_quad cell are not drawn yet, so hunter_quad keeps estimated wire loads for the tank bus and the routes between the blocks. Every figure in the table comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b (2026-12-24), which ended with every configuration SIGNOFF PASS or SIGNOFF OPEN on listed rows, and hunter_quad, which holds every locked row, SIGNOFF PASS. Later commits changed documents, the pending list and the outside-CI scripts, and drew the poly resistors' nitride poly cut (npc) 0.1 um past their heads, which leaves every extracted netlist as it was (see Known issues). Each result is the worst case over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the spread over every case in brackets, except the rows marked tt only. The specification sets power, phase noise and the mismatch rows at typical, and no analog corner bears on the logic and flow rows. The datasheet in doc/ gives the figures by use case and the runs outside CI.
 
 | Figure | Limit | Result | Where | Status |
 |---|---|---|---|---|
@@ -107,6 +107,14 @@ R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machi
 
 The command benches (model, flow, band_select) write no ngspice log of their own and are not in this table. R11's fault runs were not summed before its build folder was removed. The model bench printed about 35 s of CPU a corner in `make table` on commit 02e474b, and the flow took 4 min 54 s of CPU in run F1.
 
+## Known issues
+
+A miss of the kit's rules or of the project's own limits that signoff does not show is listed here, by its name CONFIG:CHECK:CELL/RULE, and not on the pending list. None is listed now.
+
+The KLayout deck that signoff runs, the kit's sky130A_mr.drc, checks the npc around poly contacts only inside areaid:core (licon.6). `make licon15`, part of `make check`, runs the kit's licon.15 (npc 0.1 um around every licon on poly) on each drawn cell with flow/licon15.drc, and fails on a hit, on licon on poly that npc does not cover, and on a run it cannot read. It printed no hit on any of the nine drawn cells (`make licon15` on commit 902406f). Its planted case, tests/cases/res_head_npc.patch, draws the poly resistors' npc 0.095 um past their heads, and tests/test_licon15.py finds both heads of each of hq_coupler's resistors with it. The extracted netlists of every drawn leaf and of hq_divider are the same, byte for byte, with the npc at 0.095 and at 0.1 um (`signoff extract` of each on commits aac869f and 902406f).
+
+We also ran the kit's full deck, sky130A.lydrc, on a copy with its front-end rules switched on. Beyond licon.15 it printed licon.7, licon.8 and licon.12 markers at the poly resistors' heads and on wide diffusions, and m3.3ab and m4.5ab markers on wide metal. They were not judged, so none of them is listed here.
+
 ## Set-up
 
 We build on a Linux machine that has the sign-off command `signoff`, ngspice 45, Magic, Netgen, KLayout, Icarus Verilog, Yosys and OpenROAD-flow-scripts, with the SKY130 PDK under `$PDK_ROOT`, the flow under `$FLOW_HOME` and `PYTHON_EXE` naming a Python that has the klayout module. `.ci/run` checks each of these and installs Icarus, make, patch and git from the distribution when they are missing. The Python packages come from requirements.txt into build/venv.
@@ -124,7 +132,8 @@ Each of the two runs of `make sim` took about 2 min of CPU (signoff sim of the t
 make sim        # the whole circuit from enable at tt, both ranges, figures printed
 make layout     # every drawn cell into build/layout, one script a cell in layout/
 make extracted  # the tank cells' extractions with identical parallel fingers merged, for signoff/hunter_quad.toml
-make check      # installs the Python packages, runs pytest and signoff on every configuration
+make licon15    # the kit's licon.15 on every drawn cell, which signoff's deck does not hold
+make check      # installs the Python packages, runs pytest, make licon15 and signoff on every configuration
 make table      # the band-select testbench's VCO tables from the model bench at the three corners
 make crossings  # every configuration's benches at the five crossings, outside CI
 make mismatch   # the iq bench with 200 mismatch samples at 2.1 and 2.5 GHz, outside CI
@@ -135,7 +144,7 @@ make plots      # the datasheet's plots from the runs it is given, outside CI
 
 The tables in rtl/tables are generated by `make table` and committed. After any change to a leaf, the model or its bench, run `make table` and commit the tables, or the project row table_stale fails in CI.
 
-`make check` needs `signoff`, the project's sign-off command, which is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, and OpenROAD-flow-scripts in `$FLOW_HOME` (with Yosys), the SKY130 PDK under `$PDK_ROOT`, `PYTHON_EXE` naming a Python that has the klayout module (for the scripts in layout/), and Python 3.11. The Python packages (numpy, pytest) come from `requirements.txt` into `build/venv`. CI runs `.ci/run`, which checks these tools, calls `make check`, prints its wall and CPU time, and prints `signoff/pending` at the end.
+`make check` needs `signoff`, the project's sign-off command, which is installed on the build machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice, Magic, Netgen, KLayout, Icarus Verilog, and OpenROAD-flow-scripts in `$FLOW_HOME` (with Yosys), the SKY130 PDK under `$PDK_ROOT`, `PYTHON_EXE` naming a Python that has the klayout module (for the scripts in layout/), and Python 3.11. The Python packages (numpy, pytest) come from `requirements.txt` into `build/venv`. CI runs `.ci/run`, which checks these tools, calls `make check` (pytest, `make licon15`, then signoff on every configuration), prints its wall and CPU time, and prints `signoff/pending` at the end.
 
 ## Layout of the repository
 
@@ -144,9 +153,9 @@ The tables in rtl/tables are generated by `make table` and committed. After any 
 | spice/ | one subcircuit a file, the parents hq_divider and hunter_quad, and the bench inductor |
 | layout/ | one drawing script a cell (layout/NAME.py beside spice/NAME.spice), and the device primitives in primitives.py |
 | benches/ | ngspice testbenches, their post steps, the bench's pFET reference mirror, the model bench, and the band search's Icarus testbench and reset test |
-| hunter_quad/ | measure.py, the zero-crossing measurements used by the post steps, model.py, the model of frequency, phase noise and I/Q error, table.py, which writes the VCO tables, merge.py, which merges identical parallel fingers of an extraction, paths.py, the resistance from a port to device terminals of a resistance extraction, and rc.py, behind make rc |
+| hunter_quad/ | measure.py, the zero-crossing measurements used by the post steps, model.py, the model of frequency, phase noise and I/Q error, table.py, which writes the VCO tables, merge.py, which merges identical parallel fingers of an extraction, paths.py, the resistance from a port to device terminals of a resistance extraction, rc.py, behind make rc, and licon15.py, behind make licon15 |
 | rtl/ | band_select.sv, the band search, and the generated VCO tables of its testbench |
-| flow/ | run.sh, the stock OpenROAD flow on the band search for sky130hd, with its configuration and constraints |
+| flow/ | run.sh, the stock OpenROAD flow on the band search for sky130hd, with its configuration and constraints, and licon15.drc, the kit's licon.15 alone |
 | signoff/ | hunter_quad.toml with every row of the specification, one configuration of kind analog a drawn leaf, the copy of the locked limits, the pending list, and the crossing corners in crossings/ |
-| tests/ | pytest cases, their inputs in cases/, and the planted faults in faults/ |
+| tests/ | pytest cases, their inputs and the planted resistor-head case in cases/, and signoff's planted faults in faults/ |
 | doc/ | the datasheet and its plots with the script that draws them, the design review table, design failure notes, and the crossings and mismatch runs |
