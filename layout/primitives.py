@@ -564,7 +564,7 @@ def poly_res(cell, x, y, w, l, horizontal=False):
     put("poly", first_end, side, last_end, side + w)
     put("polyres", start, side, start + l, side + w)
     put("psdm", first_end - 0.11, side - 0.11, last_end + 0.11, side + w + 0.11)
-    # npc: 0.095 beside the body (rpm.5), 0.1 past the heads' licons, which end at the poly's ends (licon.15)
+    # npc: 0.095 beside the body (rpm.5), 0.1 past the poly's ends, where the first head's licon ends (licon.15)
     put("npc", first_end - 0.1, side - 0.095, last_end + 0.1, side + w + 0.095)
     spread = max(0.0, (1.27 - w - 0.4) / 2)
     put("rpm", first_end - 0.2, side - 0.2 - spread, last_end + 0.2, side + w + 0.2 + spread)

@@ -38,7 +38,7 @@ def test_planted_resistor_heads_are_caught(tmp_path, capsys):
     gds = draw(tmp_path, "hq_coupler", PLANTED)
     assert licon15.main([str(gds), "--out", str(tmp_path / "report")]) == 1
     found = licon15.hits(tmp_path / "report" / "hq_coupler.lyrdb")
-    # one resistor a side of the coupler, two heads each
+    # one resistor a side of the coupler; only its first head's licon ends at the poly's end
     assert [cell for cell, _ in found["licon.15"]] == ["hq_coupler"] * 2
     assert found["licon.15_uncovered"] == []
     assert "FAIL  hq_coupler: hq_coupler/licon.15: 2 at" in capsys.readouterr().out

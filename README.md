@@ -111,9 +111,9 @@ The command benches (model, flow, band_select) write no ngspice log of their own
 
 A miss of the kit's rules or of the project's own limits that signoff does not show is listed here, by its name CONFIG:CHECK:CELL/RULE, and not on the pending list. None is listed now.
 
-The KLayout deck that signoff runs, the kit's sky130A_mr.drc, checks the npc around poly contacts only inside areaid:core (licon.6). `make licon15`, part of `make check`, runs the kit's licon.15 (npc 0.1 um around every licon on poly) on each drawn cell with flow/licon15.drc, and fails on a hit, on licon on poly that npc does not cover, and on a run it cannot read. It printed no hit on any of the nine drawn cells (`make licon15` on commit 902406f, and in CI run R12 on commit 0d1774a). Its planted case, tests/cases/res_head_npc.patch, draws the poly resistors' npc 0.095 um past their heads, and tests/test_licon15.py finds both heads of each of hq_coupler's resistors with it. The extracted netlists of every drawn leaf and of hq_divider are the same, byte for byte, with the npc at 0.095 and at 0.1 um (`signoff extract` of each on commits aac869f and 902406f).
+The KLayout deck that signoff runs, the kit's sky130A_mr.drc, checks the npc around poly contacts only inside areaid:core (licon.6). `make licon15`, part of `make check`, runs the kit's licon.15 (npc 0.1 um around every licon on poly) on each drawn cell with flow/licon15.drc, and fails on a hit, on licon on poly that npc does not cover, and on a run it cannot read. It printed no hit on any of the nine drawn cells (`make licon15` on commit 902406f, and in CI run R12 on commit 0d1774a). Its planted case, tests/cases/res_head_npc.patch, draws the poly resistors' npc 0.095 um past their heads, and tests/test_licon15.py finds with it the first head of each of hq_coupler's two resistors, whose licon ends at the poly's end (the second head's licon ends 0.08 um inside it). The extracted netlists of the cells that hold poly resistors (hq_bias, hq_buffer, hq_capbank, hq_coupler, hq_latch, hq_rangebank) and of hq_divider are the same, byte for byte, with the npc at 0.095 and at 0.1 um (`signoff extract` of each on commits aac869f and 902406f); hq_varactor and hq_vco_core draw no poly resistor.
 
-We also ran the kit's full deck, sky130A.lydrc, on a copy with its front-end rules switched on. Beyond licon.15 it printed licon.7, licon.8 and licon.12 markers at the poly resistors' heads and on wide diffusions, and m3.3ab and m4.5ab markers on wide metal. They were not judged, so none of them is listed here.
+We also ran the kit's full deck, sky130A.lydrc, on a copy with its front-end rules switched on. Beyond licon.15 it printed licon.7 markers on the poly resistors' 2 um licons, licon.8 markers where a resistor's first head has its licon at the poly's end, licon.12 markers on wide diffusions, and m3.3ab and m4.5ab markers on wide metal. They were not judged, so none of them is listed here.
 
 ## Set-up
 

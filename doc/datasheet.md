@@ -53,7 +53,7 @@ The VCO tables that the testbench closes its loop around come from the model at 
 
 ## Performance
 
-Each figure in the table comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b, and is the worst case over the three sign-off corners, with the spread over every case in brackets. The rows marked tt only are taken at typical alone. The specification sets power, phase noise and the mismatch rows there, and no analog corner bears on the logic and flow rows. The analog blocks are every drawn leaf and the drawn divider, extracted for capacitance. The tank cells are simulated from their merged extraction, which simulates exactly as Magic's netlist (see the layout notes). hunter_quad itself is not drawn, so it keeps estimated loads for the tank bus and the routes between the blocks. The model rows come from the model (the frequency error against the extracted transistors, the phase noise as an estimate), and the band-select and flow rows from Icarus and OpenROAD on the RTL. DRC runs the kit's KLayout deck sky130A_mr.drc and Magic's full rules on every drawn cell; antenna and density rules are not run. That deck checks the npc around poly contacts only inside areaid:core, so `make check` also runs the kit's licon.15 (npc 0.1 um around every licon on poly) on every drawn cell. It found no hit on commit 902406f, whose drawn cells extract to the same netlists as those of commit aac869f (signoff extract of each), and the layout scripts of aac869f are those of R10.
+Each figure in the table comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b, and is the worst case over the three sign-off corners, with the spread over every case in brackets. The rows marked tt only are taken at typical alone. The specification sets power, phase noise and the mismatch rows there, and no analog corner bears on the logic and flow rows. The analog blocks are every drawn leaf and the drawn divider, extracted for capacitance. The tank cells are simulated from their merged extraction, which simulates exactly as Magic's netlist (see the layout notes). hunter_quad itself is not drawn, so it keeps estimated loads for the tank bus and the routes between the blocks. The model rows come from the model (the frequency error against the extracted transistors, the phase noise as an estimate), and the band-select and flow rows from Icarus and OpenROAD on the RTL. DRC runs the kit's KLayout deck sky130A_mr.drc and Magic's full rules on every drawn cell; antenna and density rules are not run. That deck checks the npc around poly contacts only inside areaid:core, so `make check` also runs the kit's licon.15 (npc 0.1 um around every licon on poly) on every drawn cell. It found no hit on commit 902406f, whose cells with poly resistors and hq_divider extract to the same netlists as those of commit aac869f (signoff extract of each), and the layout scripts of aac869f are those of R10.
 
 | Figure | Limit | Result | Where | Status |
 |---|---|---|---|---|
