@@ -84,7 +84,7 @@ The I/Q stretch row (1 degree) is printed and gates nothing. It reads 1.31 deg, 
 
 The redraw took the whole circuit from 794 to 1794 extracted devices, since every finger is its own device. The four tank cells therefore sign off on their extraction with identical parallel fingers merged into one device of m fingers, which is exact and about five times faster (layout notes). With resistance extracted, the tank cells and the divider still lose more than `make rc` allows, and the banks' Q misses its row. The row `rc` in `signoff/pending` gives the figures.
 
-R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machine with nothing else running, and 133.5 min of CPU time (132.2 user and 1.3 system). Run R9, the same on commit 2c06335 with make rc and other simulations sharing the machine, took 3334 s and 158.4 min of CPU, and missed tank_amplitude at ss_cold in range 0 (298.8 mV), which the range 0 tail leg of commit 69c8616 mends. Run R11, `bash .ci/run` with an empty HOME in a clean clone of commit b425c85 (the circuits of R10) on an 8-core machine with 2.0 GHz Xeon cores and nothing else running, ended with the same verdicts but took 2744 s and 285.2 min of CPU (283.0 user and 2.2 system), over the 180 min that CI allows. Each bench of more than a minute took 1.9 to 2.5 times its R10 time there (the iq bench 106.5 min against 53.2, summed over its one-thread runs). Run R12, the same on commit 0d1774a (the circuits of R10 with the npc of Known issues, and `make licon15`) on an 8-core AMD EPYC machine with nothing else running, ended with the same verdicts and 301 pytest cases passed, in 1513 s and 150.0 min of CPU (148.3 user and 1.7 system); its per-bench times were not summed. The wall time of each one-thread run, summed per bench (from the run folders' file times), was:
+R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machine with nothing else running, and 133.5 min of CPU time (132.2 user and 1.3 system). Run R9, the same on commit 2c06335 with make rc and other simulations sharing the machine, took 3334 s and 158.4 min of CPU, and missed tank_amplitude at ss_cold in range 0 (298.8 mV), which the range 0 tail leg of commit 69c8616 mends. Run R11, `bash .ci/run` with an empty HOME in a clean clone of commit b425c85 (the circuits of R10) on an 8-core machine with 2.0 GHz Xeon cores and nothing else running, ended with the same verdicts but took 2744 s and 285.2 min of CPU (283.0 user and 2.2 system), over the 180 min that CI allows. Each bench of more than a minute took 1.9 to 2.5 times its R10 time there (the iq bench 106.5 min against 53.2, summed over its one-thread runs). Run R12, the same on commit 0d1774a (the circuits of R10 with the npc of Known issues, and `make licon15`) on an 8-core AMD EPYC machine with nothing else running, ended with the same verdicts and 301 pytest cases passed, in 1513 s and 150.0 min of CPU (148.3 user and 1.7 system). Run R13, the same on commit 1ac682b (comments, the planted case's text and documents changed) on that machine with nothing else running, ended with the same verdicts and 301 cases passed, in 1777 s and 180.2 min of CPU (178.3 user and 1.9 system), just over the 180 min. The per-bench times of R12 and R13 were not summed. The wall time of each one-thread run, summed per bench (from the run folders' file times), was:
 
 | Configuration | Bench | Runs | Minutes, R10 | Minutes, R11 |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ The command benches (model, flow, band_select) write no ngspice log of their own
 
 A miss of the kit's rules or of the project's own limits that signoff does not show is listed here, by its name CONFIG:CHECK:CELL/RULE, and not on the pending list. None is listed now.
 
-The KLayout deck that signoff runs, the kit's sky130A_mr.drc, checks the npc around poly contacts only inside areaid:core (licon.6). `make licon15`, part of `make check`, runs the kit's licon.15 (npc 0.1 um around every licon on poly) on each drawn cell with flow/licon15.drc, and fails on a hit, on licon on poly that npc does not cover, and on a run it cannot read. It printed no hit on any of the nine drawn cells (`make licon15` on commit 902406f, and in CI run R12 on commit 0d1774a). Its planted case, tests/cases/res_head_npc.patch, draws the poly resistors' npc 0.095 um past their heads, and tests/test_licon15.py finds with it the first head of each of hq_coupler's two resistors, whose licon ends at the poly's end (the second head's licon ends 0.08 um inside it). The extracted netlists of the cells that hold poly resistors (hq_bias, hq_buffer, hq_capbank, hq_coupler, hq_latch, hq_rangebank) and of hq_divider are the same, byte for byte, with the npc at 0.095 and at 0.1 um (`signoff extract` of each on commits aac869f and 902406f); hq_varactor and hq_vco_core draw no poly resistor.
+The KLayout deck that signoff runs, the kit's sky130A_mr.drc, checks the npc around poly contacts only inside areaid:core (licon.6). `make licon15`, part of `make check`, runs the kit's licon.15 (npc 0.1 um around every licon on poly) on each drawn cell with flow/licon15.drc, and fails on a hit, on licon on poly that npc does not cover, and on a run it cannot read. It printed no hit on any of the nine drawn cells (`make licon15` on commit 902406f, and in CI runs R12 and R13 on commits 0d1774a and 1ac682b). Its planted case, tests/cases/res_head_npc.patch, draws the poly resistors' npc 0.095 um past their heads, and tests/test_licon15.py finds with it the first head of each of hq_coupler's two resistors, whose licon ends at the poly's end (the second head's licon ends 0.08 um inside it). The extracted netlists of the cells that hold poly resistors (hq_bias, hq_buffer, hq_capbank, hq_coupler, hq_latch, hq_rangebank) and of hq_divider are the same, byte for byte, with the npc at 0.095 and at 0.1 um (`signoff extract` of each on commits aac869f and 902406f); hq_varactor and hq_vco_core draw no poly resistor.
 
 We also ran the kit's full deck, sky130A.lydrc, on a copy with its front-end rules switched on. Beyond licon.15 it printed licon.7 markers on the poly resistors' 2 um licons, licon.8 markers where a resistor's first head has its licon at the poly's end, licon.12 markers on wide diffusions, and m3.3ab and m4.5ab markers on wide metal. They were not judged, so none of them is listed here.
 
