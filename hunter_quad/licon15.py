@@ -42,8 +42,6 @@ def hits(report):
 
 def check(gds, out):
     """Runs the deck on one GDS and returns its hits."""
-    if shutil.which("klayout") is None:
-        raise RuntimeError("klayout is not on PATH")
     report = out / f"{gds.stem}.lyrdb"
     report.unlink(missing_ok=True)
     log = out / f"{gds.stem}.log"
@@ -78,6 +76,9 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", type=Path)
     parser.add_argument("--out", type=Path, default=Path("build/licon15"))
     args = parser.parse_args(argv)
+    if shutil.which("klayout") is None:
+        print("FAIL  klayout is not on PATH")
+        return 1
     args.out.mkdir(parents=True, exist_ok=True)
     status = 0
     for gds in args.gds:
