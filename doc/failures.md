@@ -71,6 +71,7 @@ Each note gives what failed, why, and what was changed. They are in the order th
 
 - **Dummies kept by LVS.** The first dummy fingers had their gates on the body net. LVS drops a dummy only when its gate, source and drain share one net, so the range bank showed two extra nFETs. Each dummy gate is now tied through a pad on its outer side to its own outer strip.
 - **Gate contacts near p+ diffusion.** With the gate bar 0.14 um under the diffusion, a pFET's poly contacts sat 0.22 um from the p+ diffusion against 0.235 um (licon.9 with psdm.5a). The bar now sits 0.16 um below.
+- **npc short of the resistors' first contacts.** Each poly resistor's npc stood 0.095 um around its poly, the body's rpm.5 enclosure. The first head's 2 um licon ends at the poly's end, so npc enclosed it by 0.095 um against the 0.1 um of licon.15, one miss a resistor in every cell that holds one (the kit's full KLayout deck with its front-end rules on, commit aac869f). The deck that signoff runs holds that rule only inside areaid:core, so signoff passed. The npc now reaches 0.1 um past both poly ends, and `make licon15`, part of make check, runs the rule on every drawn cell (no hit in CI runs R12 and R13).
 - **li notches at the dummy contacts.** A short li link from the dummy pad into the outer strip gave li width and spacing errors. The link now runs under the outer strip's own li column.
 - **Small via pads.** A single via's met3 and met4 pads were under the 0.24 um2 minimum area. Via pads on those layers are now at least 0.49 um square.
 - **Dummy gate floating at long gates.** On a test cell with l = 0.5 um the dummy's contact pad missed its outer strip. The pad now starts at the dummy's outer edge for every gate length.
