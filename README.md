@@ -33,7 +33,7 @@ The VCO tail reference follows both the range pin and the bank code. The tank's 
 Every leaf is drawn with its fingers sized to the resistance budget of the layout notes, and hq_divider is drawn as the parent of the coupler and the two latches. Each figure below comes from the extraction (capacitance only) unless its source says otherwise. hq_tank and the whole hunter_quad cell are not drawn yet, so hunter_quad keeps estimated wire loads for the tank bus and the routes between the blocks. Every figure in the table comes from run R10, `bash .ci/run` with an empty HOME in a clean clone of commit 7ca271b (2026-12-24), which ended with every configuration SIGNOFF PASS or SIGNOFF OPEN on listed rows, and hunter_quad, which holds every locked row, SIGNOFF PASS. Later commits changed documents, the pending list and the outside-CI scripts, and drew the poly resistors' nitride poly cut (npc) 0.1 um past their heads, which leaves every extracted netlist as it was (see Known issues). Each result is the worst case over tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the spread over every case in brackets, except the rows marked tt only. The specification sets power, phase noise and the mismatch rows at typical, and no analog corner bears on the logic and flow rows. The datasheet in doc/ gives the figures by use case and the runs outside CI.
 
 | Figure | Limit | Result | Where | Status |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | Q lag behind I, whole circuit from enable | 80 to 100 deg | 90.028 deg (89.987 to 90.028) | ss_cold, range 1 | met |
 | Start-up from enable | 100 ns max | 42.03 ns (28.88 to 42.03) | ss_cold, range 0 | met |
 | Output swing, differential, 40 fF per side | 400 mV min | 741.3 mV (741.3 to 846.9) | ff_hot, range 0 | met |
@@ -84,26 +84,26 @@ The I/Q stretch row (1 degree) is printed and gates nothing. It reads 1.31 deg, 
 
 The redraw took the whole circuit from 794 to 1794 extracted devices, since every finger is its own device. The four tank cells therefore sign off on their extraction with identical parallel fingers merged into one device of m fingers, which is exact and about five times faster (layout notes). With resistance extracted, the tank cells and the divider still lose more than `make rc` allows, and the banks' Q misses its row. The row `rc` in `signoff/pending` gives the figures.
 
-R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machine with nothing else running, and 133.5 min of CPU time (132.2 user and 1.3 system). Run R9, the same on commit 2c06335 with make rc and other simulations sharing the machine, took 3334 s and 158.4 min of CPU, and missed tank_amplitude at ss_cold in range 0 (298.8 mV), which the range 0 tail leg of commit 69c8616 mends. Run R11, `bash .ci/run` with an empty HOME in a clean clone of commit b425c85 (the circuits of R10) on an 8-core machine with 2.0 GHz Xeon cores and nothing else running, ended with the same verdicts but took 2744 s and 285.2 min of CPU (283.0 user and 2.2 system), over the 180 min that CI allows. Each bench of more than a minute took 1.9 to 2.5 times its R10 time there (the iq bench 106.5 min against 53.2, summed over its one-thread runs). Run R12, the same on commit 0d1774a (the circuits of R10 with the npc of Known issues, and `make licon15`) on an 8-core AMD EPYC machine with nothing else running, ended with the same verdicts and 301 pytest cases passed, in 1513 s and 150.0 min of CPU (148.3 user and 1.7 system). Run R13, the same on commit 1ac682b (comments, the planted case's text and documents changed) on that machine with nothing else running, ended with the same verdicts and 301 cases passed, in 1777 s and 180.2 min of CPU (178.3 user and 1.9 system), just over the 180 min. The per-bench times of R12 and R13 were not summed. The wall time of each one-thread run, summed per bench (from the run folders' file times), was:
+R10 took 1289 s (21.5 min) of wall time for make check on the 8-core build machine with nothing else running, and 133.5 min of CPU time (132.2 user and 1.3 system). Run R9, the same on commit 2c06335 with make rc and other simulations sharing the machine, took 3334 s and 158.4 min of CPU, and missed tank_amplitude at ss_cold in range 0 (298.8 mV), which the range 0 tail leg of commit 69c8616 mends. Run R11, `bash .ci/run` with an empty HOME in a clean clone of commit b425c85 (the circuits of R10) on an 8-core machine with 2.0 GHz Xeon cores and nothing else running, ended with the same verdicts but took 2744 s and 285.2 min of CPU (283.0 user and 2.2 system), over the 180 min that CI allows. Each bench of more than a minute took 1.9 to 2.5 times its R10 time there (the iq bench 106.5 min against 53.2, summed over its one-thread runs). Run R12, the same on commit 0d1774a (the circuits of R10 with the npc of Known issues, and `make licon15`) on an 8-core AMD EPYC machine with nothing else running, ended with the same verdicts and 301 pytest cases passed, in 1513 s and 150.0 min of CPU (148.3 user and 1.7 system). Run R13, the same on commit 1ac682b (comments, the planted case's text and documents changed) on that machine with nothing else running, ended with the same verdicts and 301 cases passed, in 1777 s and 180.2 min of CPU (178.3 user and 1.9 system), just over the 180 min. The per-bench times of R12 and R13 were not summed. Run R14, the same on commit a43bc38 (R13 with the check's klayout lookup made once and a failure note) on that machine with nothing else running, ended with the same verdicts and 301 cases passed, in 1670 s and 169.2 min of CPU (167.3 user and 1.8 system). `make licon15`, which draws every cell and runs the rule on each, took 29 s of CPU (25.9 user and 3.2 system) when run alone on commit a43bc38. The wall time of each one-thread run, summed per bench (from the run folders' file times), was:
 
-| Configuration | Bench | Runs | Minutes, R10 | Minutes, R11 |
-|---|---|---|---|---|
-| hunter_quad | iq | 60 | 53.2 | 106.5 |
-| hunter_quad | divider | 21 | 18.0 | 38.9 |
-| hunter_quad | stress | 36 | 10.5 | 24.9 |
-| hunter_quad | top | 6 | 9.5 | 19.9 |
-| hunter_quad | tuning | 3 | 6.8 | 14.9 |
-| hunter_quad | enable | 3 | 6.2 | 15.6 |
-| hq_divider | iq | 6 | 5.7 | 11.1 |
-| hq_coupler | coupler | 6 | 4.9 | 12.1 |
-| hq_latch | latch | 6 | 4.2 | 10.5 |
-| hunter_quad | fault top | 2 | 3.0 | not summed |
-| hq_varactor | varactor | 3 | 2.4 | 5.4 |
-| hq_buffer | buffer | 6 | 0.5 | 0.7 |
-| hq_vco_core | core | 3 | 0.1 | 0.2 |
-| hq_bias | bias_off | 3 | 0.1 | 0.1 |
-| hq_capbank | capbank | 3 | 0.0 | 0.1 |
-| hq_rangebank | rangebank | 3 | 0.0 | 0.1 |
+| Configuration | Bench | Runs | Minutes, R10 | Minutes, R11 | Minutes, R14 |
+|---|---|---|---|---|---|
+| hunter_quad | iq | 60 | 53.2 | 106.5 | 63.8 |
+| hunter_quad | divider | 21 | 18.0 | 38.9 | 22.0 |
+| hunter_quad | stress | 36 | 10.5 | 24.9 | 14.1 |
+| hunter_quad | top | 6 | 9.5 | 19.9 | 12.8 |
+| hunter_quad | tuning | 3 | 6.8 | 14.9 | 9.3 |
+| hunter_quad | enable | 3 | 6.2 | 15.6 | 7.6 |
+| hq_divider | iq | 6 | 5.7 | 11.1 | 6.8 |
+| hq_coupler | coupler | 6 | 4.9 | 12.1 | 5.5 |
+| hq_latch | latch | 6 | 4.2 | 10.5 | 5.6 |
+| hunter_quad | fault top | 2 | 3.0 | not summed | 2.5 |
+| hq_varactor | varactor | 3 | 2.4 | 5.4 | 3.8 |
+| hq_buffer | buffer | 6 | 0.5 | 0.7 | 0.6 |
+| hq_vco_core | core | 3 | 0.1 | 0.2 | 0.1 |
+| hq_bias | bias_off | 3 | 0.1 | 0.1 | 0.1 |
+| hq_capbank | capbank | 3 | 0.0 | 0.1 | 0.0 |
+| hq_rangebank | rangebank | 3 | 0.0 | 0.1 | 0.0 |
 
 The command benches (model, flow, band_select) write no ngspice log of their own and are not in this table. R11's fault runs were not summed before its build folder was removed. The model bench printed about 35 s of CPU a corner in `make table` on commit 02e474b, and the flow took 4 min 54 s of CPU in run F1.
 
